@@ -1,0 +1,3 @@
+* cell without .ends
+.subckt core a b
+xr1 a b rppd w=4u l=2.8u
