@@ -4,19 +4,34 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS := mixer_core
+CELLS := mixer_core splitter
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout signoff test wire-study clean
+.PHONY: all netlist sizes layout signoff test wire-study clean
 .DELETE_ON_ERROR:
 
 all: signoff
 
 layout: $(GDS)
 
+# The sizing is rebuilt from the sweep under build/size, and sign-off
+# compares it with the committed files. make sizes renews those.
+TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl spec/detector.toml signoff/detector.limits.toml
+netlist: build/size/netlist/mixer_core.spice
+
+build/size/char/npn13g2_ft.csv: $(TOOL) lib/ft.tcl
+	bin/fog-gauge ft $@
+
+build/size/netlist/mixer_core.spice: build/size/char/npn13g2_ft.csv $(TOOL) lib/size.tcl lib/ft.tcl benches/mixer_core.sp
+	bin/fog-gauge size $< build/size
+
+sizes:
+	bin/fog-gauge ft
+	bin/fog-gauge size
+
 # Magic starts in a folder of its own, because it writes .mag files where
 # it runs and reopens any that it finds there.
-build/gds/%.gds: layout/%.tcl layout/build.tcl layout/rppd_extblock.py netlist/%.spice lib/netlist.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/build.tcl layout/rppd_extblock.py netlist/%.spice lib/netlist.tcl
 	rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && FOG_SCRIPT=$(CURDIR)/layout/$*.tcl \
 	    FOG_NETLIST=$(CURDIR)/netlist/$*.spice FOG_GDS=$(CURDIR)/$@ \
@@ -25,7 +40,7 @@ build/gds/%.gds: layout/%.tcl layout/build.tcl layout/rppd_extblock.py netlist/%
 	test -s $@
 	$(PYTHON_EXE) layout/rppd_extblock.py $@
 
-signoff: layout
+signoff: netlist layout
 	signoff run signoff/detector.toml
 
 test:

@@ -3,14 +3,13 @@ mixer core alone: square-law deviation and HBT headroom at 4 GHz
 * The splitter, loads and tail are ideal here, at the level plan's bias points.
 * The drive steps through zero, the bottom of the law range and 2 A2, and each
 * step changes on a zero crossing of the 4 GHz carrier.
-.param freq=4e9 alow=5m ahigh=40m lo_gain=0.15 rf_gain=1.0
-.param rload=625 itail=0.8m
-.param step=2n
+.include "$ROOT/benches/sizes.inc"
+.param freq=4e9 step=2n
 
 vsup vdd 0 {vdd}
-rloadp vdd outp {rload}
-rloadn vdd outn {rload}
-itail tail 0 {itail}
+rloadp vdd outp {mixer_rload}
+rloadn vdd outn {mixer_rload}
+itail tail 0 {mixer_itail}
 
 * input amplitude schedule (peak, differential)
 vamp amp 0 pwl(0 0 {step} 0 {step+1p} {alow} {2*step} {alow} {2*step+1p} {ahigh} {3*step} {ahigh})

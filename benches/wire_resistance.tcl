@@ -1,13 +1,14 @@
 # Stand-in for the wire resistance that Magic leaves out next to an npn13G2.
 # Every HBT collector and emitter gets a series resistor in a copy of the
-# schematic, and the mixer core bench is run on it at each corner.
+# schematic, and each cell's bench is run on it at every corner.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib netlist.tcl]
 
-# 150 squares of metal4 at the worst-case 103 mohm/sq, longer than any track
-set ohms 15.5
-set corners {typical slow_hot fast_cold}
+# 200 squares of 0.4 um metal4 at its worst-case 103 mohm/sq, longer than
+# any track of either cell (the widest cell is about 74 um across)
+set ohms 20.6
+set cells {mixer_core splitter}
 
 set study [file join $root build wire_resistance]
 file delete -force $study
@@ -16,41 +17,45 @@ foreach folder {signoff benches netlist} {
     file copy [file join $root $folder] $study
 }
 
-set path [file join $root netlist mixer_core.spice]
-set cell [netlist::read_subckt $path mixer_core]
-set lines [list ".subckt mixer_core [join [dict get $cell ports]]"]
-foreach instance [dict get $cell instances] {
-    set name [dict get $instance name]
-    set nodes [dict get $instance nodes]
-    set params [lmap {key value} [dict get $instance params] {set _ $key=$value}]
-    if {[dict get $instance model] eq "npn13g2"} {
-        lassign $nodes collector base emitter substrate
-        lappend lines "rc_$name $collector ${name}_c $ohms"
-        lappend lines "re_$name $emitter ${name}_e $ohms"
-        set nodes [list ${name}_c $base ${name}_e $substrate]
+foreach cell_name $cells {
+    set path [file join $root netlist $cell_name.spice]
+    set cell [netlist::read_subckt $path $cell_name]
+    set lines [list "* $cell_name with [format %g $ohms] ohm in every HBT collector and emitter (wire_resistance.tcl)"]
+    lappend lines ".subckt $cell_name [join [dict get $cell ports]]"
+    foreach instance [dict get $cell instances] {
+        set name [dict get $instance name]
+        set nodes [dict get $instance nodes]
+        set params [lmap {key value} [dict get $instance params] {set _ $key=$value}]
+        if {[dict get $instance model] eq "npn13g2"} {
+            lassign $nodes collector base emitter substrate
+            lappend lines "rc_$name $collector ${name}_c $ohms"
+            lappend lines "re_$name $emitter ${name}_e $ohms"
+            set nodes [list ${name}_c $base ${name}_e $substrate]
+        }
+        lappend lines "$name [join $nodes] [dict get $instance model] [join $params]"
     }
-    lappend lines "$name [join $nodes] [dict get $instance model] [join $params]"
+    lappend lines ".ends $cell_name"
+    set handle [open [file join $study netlist $cell_name.spice] w]
+    puts $handle [join $lines \n]
+    close $handle
 }
-lappend lines ".ends mixer_core"
-set handle [open [file join $study netlist mixer_core.spice] w]
-puts $handle "* mixer_core with [format %g $ohms] ohm in every HBT collector and emitter (wire_resistance.tcl)"
-puts $handle [join $lines \n]
-close $handle
 
 # the schematic as drawn, then with the wire resistors
 set failed 0
-puts [format "%-10s %-9s %22s %22s" corner wires law_deviation_pct vce_max_v]
-foreach corner $corners {
-    foreach {label folder} [list none $root "$ohms ohm" $study] {
+foreach cell_name $cells {
+    foreach {label folder} [list "as drawn" $root "[format %g $ohms] ohm" $study] {
         cd $folder
-        set status [catch {exec signoff sim signoff/detector.toml mixer_core --schematic --corner $corner 2>@1} output]
-        if {$status || ![regexp {law_deviation_pct=([-0-9.e+]+)} $output -> law]
-                || ![regexp {vce_max_v=([-0-9.e+]+)} $output -> vce]} {
-            puts "wire_resistance: $corner with wires $label failed\n$output"
+        set status [catch {exec signoff sim signoff/detector.toml $cell_name --schematic 2>@1} output]
+        set rows [regexp -all -inline -line {^row .*$} $output]
+        if {$status || ![llength $rows]} {
+            puts "wire_resistance: $cell_name with wires $label failed\n$output"
             set failed 1
             continue
         }
-        puts [format "%-10s %-9s %22s %22s" $corner $label $law $vce]
+        puts "$cell_name, wires $label:"
+        foreach row $rows {
+            puts "  $row"
+        }
     }
 }
 exit $failed

@@ -7,11 +7,16 @@ and in power-down, and on the CI budget. Before any design work the plan was
 read by three readers who had no part in it, and every fault they could show
 with a concrete case is listed below with its fix.
 
-So far only the mixer core cell (mixer_core) exists. It holds the npn13G2
-Gilbert quad and the degenerated lower pair, each device built from k = 4
-repeated instances, and it has a testbench of its own (benches/mixer_core.sp)
-that prints vce_max_v and law_deviation_pct. Where a covering test does not
-exist yet, the table names the part of the work that will bring it.
+So far the mixer core (mixer_core) and the active splitter (splitter)
+exist, sized by fog-gauge and each with a testbench of its own. The mixer
+core bench prints vce_max_v and law_deviation_pct, and the splitter bench
+prints the two copy gains, their phase difference and vce_max_v. Where a
+covering test does not exist yet, the table names the part of the work that
+will bring it.
+
+Rows 10 to 13 come from a second reading of the plan and the specification,
+in which nothing was simulated. Each was worked through again here, by the
+shortest simulation where one could show it, and holds as the row states.
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +119,9 @@ exist yet, the table names the part of the work that will bring it.
      - The quad and the lower pair are built from k repeated instances, and
        the mixer swing and the buffer range are sized for the signal plus a
        4 sigma offset.
-     - The k = 4 instances are already in the mixer core netlist, but no
-       mismatch run exists yet. recover_mc over 40 samples comes with the
+     - fog-gauge size sets the counts from this budget (two instances for
+       each quad device, four for each lower-pair device, see the sizing
+       report), but no mismatch run exists yet. recover_mc over 40 samples comes with the
        recover_mc bench and the output buffer, and make mc with more
        samples comes after it.
    * - 8
@@ -135,6 +141,60 @@ exist yet, the table names the part of the work that will bring it.
      - flat gets one 40 mV segment, and supply_ma is taken as the largest
        100 ns average.
      - flat.supply_ma at every corner. It comes with the flatness bench.
+
+   * - 10
+     - No bench covers start-up or an EN edge. The dc bench solves
+       operating points only, so a beta-multiplier stuck at zero current
+       still shows the wanted state. On an EN edge the quad base line moves
+       0.6 V and the lower base line 2.0 V, and if the quad line arrives
+       first at 3.63 V the lower pair sees about 2.0 V collector-emitter.
+     - Blocks vce_dc and supply_current in silicon, although every row
+       passes in simulation.
+     - A transient bench ramps VDD from zero and toggles EN at every
+       corner, and prints the final supply current (bound from both sides)
+       and vce_max_v over the whole run. The base lines are sequenced to
+       meet it.
+     - Not built. It comes with the bias generator, and stands in
+       signoff/pending as fog-gauge:case:startup_enable.
+   * - 11
+     - The 200 MHz filter passes enough circuit noise to spoil gain
+       recovery, and the transient benches carry no noise. The study deck
+       benches/mixer_core_noise.sp (``fog-gauge sim mixer_core_noise`` on the
+       sized core, ideal loads and tail, two noiseless 200 MHz poles) gives
+       270 to 280 nA rms of differential output current, of which 91 nA is
+       the thermal noise of the loads, above the 200 nA of the shot-noise
+       estimate. The core delivers 5.5 uA at 2 A2 at typical, so
+       M4 - M3 at a true gain of 0.5 is about 0.26 uA, less than the noise of
+       a single reading.
+     - Blocks gain_recovery and gain_recovery_mc.
+     - A noise bench with a binding limit on output noise, set so that the
+       recovered gain and phase stay inside their rows at the stated
+       averaging. The filter poles are set from that limit (a 1 MHz pole
+       still settles to 1 % in 1.1 us).
+     - The study deck shows the case. The noise bench and its row come with
+       the filter and buffer, listed as fog-gauge:case:output_noise.
+   * - 12
+     - The settling figure cannot fail, because a step lasts about 13 ns
+       (7.5 ns to settle to 0.1 % and a 5 ns average). A bias line that
+       drifts with amplitude over 5 us moves the output by 0.01 % within a
+       step, while the housekeeping ADC, averaging 1000 samples, reads the
+       drifted value.
+     - Hides a miss of settling and of the recovery rows.
+     - One step at 2 A2 is held for well over 2 us, settle_us is measured
+       against its end value, and the short-step reading must agree with
+       that value.
+     - Not built. It comes with the recover bench, listed as
+       fog-gauge:case:long_settling_step.
+   * - 13
+     - flatness_db has no formula, and the two usual readings differ by a
+       factor of two. With 0.225 V at 2 GHz and 0.180 V at 6 GHz the
+       response drops by 20 %, which is 1.94 dB as a voltage ratio and
+       0.97 dB as 10 log10.
+     - Decides whether the flatness row is met.
+     - flatness_db is 20 log10 of the largest over the smallest
+       offset-corrected DC output voltage across the five frequencies.
+     - Not built. The flat bench must print it that way, listed as
+       fog-gauge:case:flatness_definition.
 
 The readers found the arithmetic of the EN-high level plan sound and
 conservative, because the real VBE near 0.17 mA per emitter is 0.72, 0.82 and

@@ -4,7 +4,9 @@
 # own, with FOG_NETLIST naming the netlist and FOG_GDS the output file.
 #
 # Three HBT rows share one column pitch. Rows 1 and 2 hold the quad in
-# common centroid, row 3 the lower pair, and each row ends in a dummy. Row 2
+# common centroid, row 3 the lower pair, and each row ends in a dummy. The
+# quad and the lower pair may differ in count, and the narrower rows are then
+# centred. Row 2
 # is turned by 180 degrees so that its bases face row 1 across the LO channel.
 # Every terminal leaves its cell on a vertical stub (collector and base on
 # metal2, emitter on metal3) and lands on a metal4 track in the channel above
@@ -12,13 +14,10 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib netlist.tcl]
+source [file join $root layout common.tcl]
 
-set netlist_path $env(FOG_NETLIST)
 set gds_path $env(FOG_GDS)
-
-# sizes from the netlist
-set cell [netlist::read_subckt $netlist_path mixer_core]
-set devices [netlist::devices $cell]
+set devices [cell_devices mixer_core]
 
 set roles {
     q1 {outp lop quad_ep vss}
@@ -30,64 +29,27 @@ set roles {
     re_p {rf_ep tail vss}
     re_n {rf_en tail vss}
 }
-set found [dict create]
-foreach device $devices {
-    set role ""
-    dict for {name nodes} $roles {
-        if {[dict get $device nodes] eq $nodes} {
-            set role $name
-        }
-    }
-    if {$role eq ""} {
-        error "mixer_core layout: no place for a device on nodes [dict get $device nodes]"
-    }
-    if {[dict exists $found $role]} {
-        error "mixer_core layout: two devices on the nodes of $role"
-    }
-    dict set found $role $device
-}
-foreach role [dict keys $roles] {
-    if {![dict exists $found $role]} {
-        error "mixer_core layout: the netlist has no $role"
-    }
-}
+set found [match_roles mixer_core $devices $roles]
 
-set units {}
-foreach role {q1 q2 q3 q4 q5 q6} {
-    set device [dict get $found $role]
-    if {[dict get $device model] ne "npn13g2"} {
-        error "mixer_core layout: $role is [dict get $device model], not npn13G2"
+# one count for the quad devices and one for the lower pair, each even so
+# that its devices can share a centroid
+proc common_count {roles} {
+    global found
+    set counts [lmap role $roles {npn_count mixer_core $role [dict get $found $role]}]
+    set count [lindex $counts 0]
+    if {[llength [lsort -unique $counts]] != 1} {
+        error "mixer_core layout: [join $roles {, }] need the same count, got $counts"
     }
-    set params [dict get $device params]
-    if {![dict exists $params nx] || [dict get $params nx] != 1} {
-        error "mixer_core layout: $role must be built from Nx = 1 instances"
+    if {$count < 2 || $count % 2} {
+        error "mixer_core layout: the common centroid needs an even count per device, got $count for [join $roles {, }]"
     }
-    lappend units [dict get $device count]
+    return $count
 }
-set k [lindex $units 0]
-foreach count $units {
-    if {$count != $k} {
-        error "mixer_core layout: every quad and lower-pair device needs the same count, got $units"
-    }
-}
-if {$k < 2 || $k % 2} {
-    error "mixer_core layout: the common centroid needs an even count per device, got $k"
-}
+set quad_k [common_count {q1 q2 q3 q4}]
+set lower_k [common_count {q5 q6}]
 
-foreach role {re_p re_n} {
-    set device [dict get $found $role]
-    if {[dict get $device model] ne "rppd" || [dict get $device count] != 1} {
-        error "mixer_core layout: $role must be one rppd"
-    }
-    foreach key {w l} {
-        if {![dict exists $device params $key]} {
-            error "mixer_core layout: $role has no $key"
-        }
-    }
-}
-set res_w [expr {[dict get $found re_p params w] * 1e6}]
-set res_l [expr {[dict get $found re_p params l] * 1e6}]
-if {$res_w != [dict get $found re_n params w] * 1e6 || $res_l != [dict get $found re_n params l] * 1e6} {
+lassign [rppd_size mixer_core re_p [dict get $found re_p]] res_w res_l
+if {[rppd_size mixer_core re_n [dict get $found re_n]] ne [list $res_w $res_l]} {
     error "mixer_core layout: the two degeneration resistors differ"
 }
 
@@ -100,10 +62,10 @@ proc quad_row {k first second} {
     }
     return $row
 }
-set row1 [concat dummy [quad_row $k q1 q2] [quad_row $k q3 q4] dummy]
-set row2 [concat dummy [quad_row $k q2 q1] [quad_row $k q4 q3] dummy]
+set row1 [concat dummy [quad_row $quad_k q1 q2] [quad_row $quad_k q3 q4] dummy]
+set row2 [concat dummy [quad_row $quad_k q2 q1] [quad_row $quad_k q4 q3] dummy]
 set half {}
-for {set i 0} {$i < $k} {incr i} {
+for {set i 0} {$i < $lower_k} {incr i} {
     lappend half [expr {$i % 2 ? "q6" : "q5"}]
 }
 set row3 [concat dummy $half [lreverse $half] dummy]
@@ -118,7 +80,13 @@ set via_half 0.15
 set stub_half 0.15
 set ring_width 0.6
 set ring_gap 0.5
-set columns [llength $row1]
+
+# the narrower rows are centred under the widest one
+set columns [expr {max([llength $row1], [llength $row3])}]
+proc first_column {row} {
+    global columns
+    return [expr {($columns - [llength $row]) / 2}]
+}
 
 # unit terminal offsets in the N orientation
 set stub_x {c 0.65 b 0.65 e 0.0}
@@ -162,64 +130,7 @@ proc column_x {index} {
     return [expr {$index * $pitch}]
 }
 
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    label $name FreeSans 0.2 0 0 0 c $layer
-}
-
-# start from an empty cell, because load would reopen an old one
-gds readonly true
-gds rescale false
-gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-load mixer_core -silent
-units microns
-box 0 0 0 0
-
-# track extents, grown as stubs land
-set reach [dict create]
-proc land {track x} {
-    global reach
-    if {[dict exists $reach $track]} {
-        lassign [dict get $reach $track] low high
-        dict set reach $track [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set reach $track [list $x $x]
-    }
-}
-
-# metal2 to metal4 at a track; the metal3 between the vias is drawn long
-# enough for the minimum metal3 area
-proc via_landing {x y} {
-    global via_half stub_half
-    rect via2 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
-    rect m3 [expr {$x - $stub_half}] [expr {$y - 0.3}] [expr {$x + $stub_half}] [expr {$y + 0.3}]
-}
-
-# stub from a terminal to a track, with the vias at both ends
-proc stub {terminal x y_from track} {
-    global tracks via_half stub_half
-    set y_to [dict get $tracks $track]
-    if {$terminal eq "e"} {
-        rect via2 [expr {$x - $via_half}] [expr {$y_from - $via_half}] [expr {$x + $via_half}] [expr {$y_from + $via_half}]
-        rect m3 [expr {$x - $stub_half}] $y_from [expr {$x + $stub_half}] $y_to
-    } else {
-        rect m2 [expr {$x - $stub_half}] $y_from [expr {$x + $stub_half}] $y_to
-        via_landing $x $y_to
-    }
-    rect via3 [expr {$x - $via_half}] [expr {$y_to - $via_half}] [expr {$x + $via_half}] [expr {$y_to + $via_half}]
-    land $track $x
-}
+open_cell mixer_core
 
 # one npn13G2 unit; turned units mirror every offset through the origin
 proc unit {role column y turned} {
@@ -249,7 +160,7 @@ proc strip_via {x0 y sign terminal} {
 
 proc place_row {pattern y turned channels} {
     global roles stub_x
-    set column 0
+    set column [first_column $pattern]
     foreach role $pattern {
         set placed [unit $role $column $y $turned]
         if {$role ne "dummy"} {
@@ -275,18 +186,6 @@ place_row $row2 $row2_y 1 {c mid_ e mid_ b {}}
 place_row $row3 $row3_y 0 {c mid_ e {} b {}}
 
 # guard rings: the quad ring and the lower-pair ring share one edge
-proc frame {x1 y1 x2 y2 width layer} {
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-}
-proc ring {x1 y1 x2 y2} {
-    global ring_width
-    frame $x1 $y1 $x2 $y2 $ring_width psd
-    frame [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}] 0.3 psc
-    frame [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}] 0.46 m1
-}
 set half_cell [expr {$pitch / 2.0}]
 set ring_left [expr {[column_x 0] - $half_cell - $ring_gap - $ring_width}]
 set ring_right [expr {[column_x [expr {$columns - 1}]] + $half_cell + $ring_gap + $ring_width}]
@@ -297,11 +196,12 @@ ring $ring_left $shared_low $ring_right $ring_top
 ring $ring_left $ring_bottom $ring_right [expr {$shared_low + $ring_width}]
 
 # dummies reach the ring on metal1 along their base strips
-foreach y [list $row1_y $row2_y $row3_y] turned {0 1 0} {
+foreach row [list $row1 $row2 $row3] y [list $row1_y $row2_y $row3_y] turned {0 1 0} {
     set sign [expr {$turned ? -1 : 1}]
     set strip [expr {$y + $sign * -1.13}]
-    rect m1 [expr {$ring_left + 0.3}] [expr {$strip - 0.12}] [expr {[column_x 0] + 0.35}] [expr {$strip + 0.12}]
-    set last [column_x [expr {$columns - 1}]]
+    set first [first_column $row]
+    rect m1 [expr {$ring_left + 0.3}] [expr {$strip - 0.12}] [expr {[column_x $first] + 0.35}] [expr {$strip + 0.12}]
+    set last [column_x [expr {$first + [llength $row] - 1}]]
     rect m1 [expr {$last - 0.35}] [expr {$strip - 0.12}] [expr {$ring_right - 0.3}] [expr {$strip + 0.12}]
 }
 
@@ -311,30 +211,19 @@ set res_x [expr {$axis / 2.0}]
 set res_top [expr {[dict get $tracks rf_en] - 1.6}]
 set heads {}
 foreach role {re_p re_n} center [list [expr {$axis - $res_x}] [expr {$axis + $res_x}]] {
-    box [snap $center] [snap $res_top] [snap $center] [snap $res_top]
-    magic::gencell sg13g2::rppd $role w $res_w l $res_l nx 1 guard 0 bar 0
-    select cell $role
-    set bounds [box values]
-    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    move to [snap [expr {$center - $width / 2.0}]] [snap [expr {$res_top - $height}]]
-    select clear
-    lappend heads [list $role $center [expr {$res_top - $height}]]
+    lappend heads [list $role $center {*}[place_rppd $role $res_w $res_l $center $res_top -1]]
 }
 
-# head contacts: the generator puts metal2 on each head, 0.37 um tall,
-# reaching 0.005 um inside the cell's outline
-set head_span 0.37
+# near heads to their tracks, far heads to the tail bar
 set tail_y {}
 foreach head $heads {
-    lassign $head role center bottom
-    set top_head_y [expr {$res_top - 0.005 - $head_span / 2.0}]
+    lassign $head role center top_head_y bottom_head_y
     set net [expr {$role eq "re_p" ? "rf_ep" : "rf_en"}]
     rect m2 [expr {$center - $stub_half}] $top_head_y [expr {$center + $stub_half}] [dict get $tracks $net]
     via_landing $center [dict get $tracks $net]
-    rect via3 [expr {$center - $via_half}] [expr {[dict get $tracks $net] - $via_half}] [expr {$center + $via_half}] [expr {[dict get $tracks $net] + $via_half}]
+    cut via3 $center [dict get $tracks $net]
     land $net $center
-    lappend tail_y [expr {$bottom + 0.005 + $head_span / 2.0}]
+    lappend tail_y $bottom_head_y
 }
 set tail_center [lindex $tail_y 0]
 set res_half [expr {$res_w / 2.0 - 0.1}]
@@ -351,7 +240,7 @@ dict for {net x} $straps {
     foreach channel {top_ mid_} {
         land $channel$net $x
         set y [dict get $tracks $channel$net]
-        rect via4 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
+        cut via4 $x $y
     }
     set y_top [expr {[dict get $tracks top_$net] + $track_half}]
     set y_mid [expr {[dict get $tracks mid_$net] - $track_half}]
@@ -383,6 +272,6 @@ foreach net {quad_ep quad_en} {
 pin vss m1 $ring_left $ring_bottom [expr {$ring_left + $ring_width}] [expr {$ring_bottom + $ring_width}]
 
 select top cell
-puts "mixer_core: k = $k, [llength $row1] columns, bounds [box values]"
+puts "mixer_core: quad k = $quad_k, lower k = $lower_k, $columns columns, bounds [box values]"
 save mixer_core
 gds write $gds_path

@@ -13,8 +13,18 @@ proc run {args} {
 
 test help-lists-commands {} {
     lassign [run --help] status output
-    list $status [regexp -line {^\s+devices NETLIST CELL\s} $output]
-} {0 1}
+    list $status [lmap command {devices ft size sim} {regexp -line "^\\s+$command\\s" $output}]
+} {0 {1 1 1 1}}
+
+test sim-unknown-corner {} {
+    lassign [run sim mixer_core no_such_corner] status output
+    list $status [string match "*no corner named no_such_corner*" $output]
+} {1 1}
+
+test sim-missing-bench {} {
+    lassign [run sim no_such_bench typical] status output
+    list $status [string match "*no_such_bench.sp: file not found*" $output]
+} {1 1}
 
 test devices-groups-repeats {} {
     lassign [run devices [file join $root netlist mixer_core.spice] mixer_core] status output

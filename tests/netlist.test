@@ -21,7 +21,7 @@ proc summary {devices} {
 }
 
 # mixer core
-set core [netlist::read_subckt [file join $root netlist mixer_core.spice] mixer_core]
+set core [netlist::read_subckt [file join $cases mixer_core_k4.spice] mixer_core]
 set devices [netlist::devices $core]
 
 test core-ports {} {

@@ -1,0 +1,51 @@
+active splitter: copy gains, phase match and HBT headroom at one frequency
+
+* Each output carries 50 fF, which stands for the coupling network and the
+* mixer bases that the copy drives.
+.include "$ROOT/benches/sizes.inc"
+.param freq=4e9
+.param vcm={vdd-0.5} amp=40m
+
+vsup vdd 0 {vdd}
+vinp inp 0 dc {vcm} sin({vcm} {amp/2} {freq})
+vinn inn 0 dc {vcm} sin({vcm} {-amp/2} {freq})
+itail_lo tail_lo 0 {splitter_lo_itail}
+itail_rf tail_rf 0 {splitter_rf_itail}
+clop lop 0 {splitter_cload}
+clon lon 0 {splitter_cload}
+crfp rfp 0 {splitter_cload}
+crfn rfn 0 {splitter_cload}
+
+* The ideal tails leave the operating point hard to find at slow_hot, so the
+* tail nodes start near their expected voltages.
+.nodeset v(tail_lo)={vdd-1.6} v(tail_rf)={vdd-1.4}
+
+xdut inp inn lop lon rfp rfn tail_lo tail_rf vdd 0 splitter
+
+* references for the fundamental
+vsine sine 0 sin(0 1 {freq})
+vcosine cosine 0 sin(0 1 {freq} 0 0 90)
+
+.tran {0.005/freq} {8/freq}
+
+* Gain and phase come from the fundamental of the transient, not from an AC
+* run, because ngspice in batch mode drops the AC measures of a deck that
+* also holds a transient.
+.meas tran in_s integ par('(v(inp)-v(inn))*v(sine)') from={2/freq} to={8/freq}
+.meas tran in_c integ par('(v(inp)-v(inn))*v(cosine)') from={2/freq} to={8/freq}
+.meas tran lo_s integ par('(v(lop)-v(lon))*v(sine)') from={2/freq} to={8/freq}
+.meas tran lo_c integ par('(v(lop)-v(lon))*v(cosine)') from={2/freq} to={8/freq}
+.meas tran rf_s integ par('(v(rfp)-v(rfn))*v(sine)') from={2/freq} to={8/freq}
+.meas tran rf_c integ par('(v(rfp)-v(rfn))*v(cosine)') from={2/freq} to={8/freq}
+.meas tran lo_gain param='sqrt((lo_s*lo_s+lo_c*lo_c)/(in_s*in_s+in_c*in_c))'
+.meas tran rf_gain param='sqrt((rf_s*rf_s+rf_c*rf_c)/(in_s*in_s+in_c*in_c))'
+.meas tran phase_diff_deg param='acos((lo_s*rf_s+lo_c*rf_c)/sqrt((lo_s*lo_s+lo_c*lo_c)*(rf_s*rf_s+rf_c*rf_c)))*180/3.14159265358979'
+
+* collector-emitter voltage of every HBT
+.meas tran vce_a1 max par('v(lon)-v(xdut.lo_e1)')
+.meas tran vce_a2 max par('v(lop)-v(xdut.lo_e2)')
+.meas tran vce_b1 max par('v(rfn)-v(xdut.rf_e1)')
+.meas tran vce_b2 max par('v(rfp)-v(xdut.rf_e2)')
+.meas tran vce_max_v param='max(max(vce_a1,vce_a2),max(vce_b1,vce_b2))'
+
+.end

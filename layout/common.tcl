@@ -1,0 +1,166 @@
+# Drawing helpers shared by the cell scripts, which set via_half, stub_half,
+# ring_width and the tracks dict before they draw
+
+# netlist checks
+proc match_roles {cell devices roles} {
+    set found [dict create]
+    foreach device $devices {
+        set role ""
+        dict for {name nodes} $roles {
+            if {[dict get $device nodes] eq $nodes} {
+                set role $name
+            }
+        }
+        if {$role eq ""} {
+            error "$cell layout: no place for a device on nodes [dict get $device nodes]"
+        }
+        if {[dict exists $found $role]} {
+            error "$cell layout: two devices on the nodes of $role"
+        }
+        dict set found $role $device
+    }
+    foreach role [dict keys $roles] {
+        if {![dict exists $found $role]} {
+            error "$cell layout: the netlist has no $role"
+        }
+    }
+    return $found
+}
+
+proc npn_count {cell role device} {
+    if {[dict get $device model] ne "npn13g2"} {
+        error "$cell layout: $role is [dict get $device model], not npn13G2"
+    }
+    set params [dict get $device params]
+    if {![dict exists $params nx] || [dict get $params nx] != 1} {
+        error "$cell layout: $role must be built from Nx = 1 instances"
+    }
+    return [dict get $device count]
+}
+
+# width and length in um
+proc rppd_size {cell role device} {
+    if {[dict get $device model] ne "rppd" || [dict get $device count] != 1} {
+        error "$cell layout: $role must be one rppd"
+    }
+    foreach key {w l} {
+        if {![dict exists $device params $key]} {
+            error "$cell layout: $role has no $key"
+        }
+    }
+    return [list [expr {[dict get $device params w] * 1e6}] [expr {[dict get $device params l] * 1e6}]]
+}
+
+# shapes on the 5 nm grid
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    label $name FreeSans 0.2 0 0 0 c $layer
+}
+
+proc cut {layer x y} {
+    global via_half
+    rect $layer [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]
+}
+
+# Starts from an empty cell, because load would reopen an old one. The kit
+# cells are read as they are drawn, because the deck refuses Magic's own npn.
+proc open_cell {name} {
+    global env
+    gds readonly true
+    gds rescale false
+    gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+    load $name -silent
+    units microns
+    box 0 0 0 0
+}
+
+# track extents, grown as stubs land
+set reach [dict create]
+proc land {track x} {
+    global reach
+    if {[dict exists $reach $track]} {
+        lassign [dict get $reach $track] low high
+        dict set reach $track [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set reach $track [list $x $x]
+    }
+}
+
+# metal2 to metal4 at a track; the metal3 between the vias is drawn long
+# enough for the minimum metal3 area
+proc via_landing {x y} {
+    global stub_half
+    cut via2 $x $y
+    rect m3 [expr {$x - $stub_half}] [expr {$y - 0.3}] [expr {$x + $stub_half}] [expr {$y + 0.3}]
+}
+
+# stub from a terminal to a track, with the vias at both ends; an emitter
+# leaves on metal3, everything else on metal2
+proc stub {terminal x y_from track} {
+    global tracks stub_half
+    set y_to [dict get $tracks $track]
+    if {$terminal eq "e"} {
+        cut via2 $x $y_from
+        rect m3 [expr {$x - $stub_half}] $y_from [expr {$x + $stub_half}] $y_to
+    } else {
+        rect m2 [expr {$x - $stub_half}] $y_from [expr {$x + $stub_half}] $y_to
+        via_landing $x $y_to
+    }
+    cut via3 $x $y_to
+    land $track $x
+}
+
+# guard rings
+proc frame {x1 y1 x2 y2 width layer} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+proc ring {x1 y1 x2 y2} {
+    global ring_width
+    frame $x1 $y1 $x2 $y2 $ring_width psd
+    frame [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}] 0.3 psc
+    frame [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}] 0.46 m1
+}
+
+# One rppd from Magic's generator, centred on x with its edge at y. The
+# outline that Magic reports is the poly, and the generator puts metal2 on
+# each head, 0.37 um tall and reaching 0.005 um inside that outline.
+# Direction -1 hangs the resistor below y, +1 stands it above. Returns the
+# centres of the head nearer y and of the far head.
+proc place_rppd {name w l x y direction} {
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::rppd $name w $w l $l nx 1 guard 0 bar 0
+    select cell $name
+    set bounds [box values]
+    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    set bottom [expr {$direction < 0 ? $y - $height : $y}]
+    move to [snap [expr {$x - $width / 2.0}]] [snap $bottom]
+    select clear
+    set inset [expr {0.005 + 0.37 / 2.0}]
+    set low [expr {$bottom + $inset}]
+    set high [expr {$bottom + $height - $inset}]
+    if {$direction < 0} {
+        return [list $high $low]
+    }
+    return [list $low $high]
+}
+
+# devices of the cell, from the netlist that make names
+proc cell_devices {name} {
+    global env
+    return [netlist::devices [netlist::read_subckt $env(FOG_NETLIST) $name]]
+}

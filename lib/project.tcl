@@ -1,0 +1,44 @@
+# Project files that every command reads
+
+namespace eval project {}
+
+proc project::limits {root} {
+    return [toml::read [file join $root signoff detector.limits.toml]]
+}
+
+proc project::spec {root} {
+    return [toml::read [file join $root spec detector.toml]]
+}
+
+proc project::corners {limits} {
+    if {![dict exists $limits corner] || ![llength [dict get $limits corner]]} {
+        error "the specification names no corners"
+    }
+    return [dict get $limits corner]
+}
+
+proc project::write {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A bench deck with the models of one corner and the netlists of its cells.
+# The title stays first, and $ROOT names the folder the includes come from.
+proc project::bench_deck {bench_path header netlists root} {
+    if {![file readable $bench_path]} {
+        error "$bench_path: file not found or not readable"
+    }
+    set handle [open $bench_path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set cells {}
+    foreach path $netlists {
+        set handle [open $path r]
+        append cells [read $handle] \n
+        close $handle
+    }
+    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    return "[lindex $lines 0]\n$header\n$cells\n$body"
+}

@@ -1,0 +1,34 @@
+output noise of the two loads alone through the study filter
+
+* The mixer core noise deck with the core taken out, so that only the
+* thermal noise of the loads reaches the filter.
+
+.param mixer_rload=625
+.param pole=200e6 rfilter=1k
+
+vsup vdd 0 {vdd}
+rloadp vdd outp {mixer_rload}
+rloadn vdd outn {mixer_rload}
+vrfp rfp 0 dc {0.45*vdd} ac 1
+vrfn rfn 0 {0.45*vdd}
+rinput rfp rfn 1k noisy=0
+
+ediff diff 0 outp outn 1
+rfirst diff first {rfilter} noisy=0
+cfirst first 0 {1/(6.283185307*pole*rfilter)}
+ebuffer middle 0 first 0 1
+rsecond middle second {rfilter} noisy=0
+csecond second 0 {1/(6.283185307*pole*rfilter)}
+
+.control
+op
+let rload = @rloadp[resistance]
+set load_ohms = "$&rload"
+noise v(second) vrfp dec 50 1e3 100e9
+setplot noise2
+let noise_v = 1e6 * onoise_total
+let noise_a = 1e9 * onoise_total / $load_ohms
+echo "output_noise_uv = $&noise_v"
+echo "noise_current_na = $&noise_a"
+.endc
+.end

@@ -1,0 +1,3 @@
+stretch = true
+signed = false
+quoted = "true"

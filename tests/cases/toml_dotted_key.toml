@@ -1,0 +1,1 @@
+corner.name = "typical"

@@ -1,0 +1,3 @@
+name = "detector"
+kit = "ihp-sg13g2"
+this line is not toml

@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[spec]]
+name = "flatness"
+max = 1.0

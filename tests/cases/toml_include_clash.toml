@@ -1,0 +1,2 @@
+include = "tests/cases/toml_include_base.toml"
+kind = "digital"

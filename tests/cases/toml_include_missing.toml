@@ -1,0 +1,1 @@
+include = "tests/cases/toml_absent.toml"

@@ -1,0 +1,1 @@
+include = ["tests/cases/toml_include_self.toml"]

@@ -1,0 +1,2 @@
+samples = 40
+temp = 08

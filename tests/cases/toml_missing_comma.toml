@@ -1,0 +1,1 @@
+freq = [2e9 4e9]

@@ -1,0 +1,3 @@
+about = """
+two lines
+"""

@@ -1,0 +1,4 @@
+name = "detector"
+
+freq = [2e9,
+    4e9

@@ -1,0 +1,1 @@
+at = {freq = 4e9

@@ -1,0 +1,3 @@
+name = "detector"
+x = "abc
+y = 1

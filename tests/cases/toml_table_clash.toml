@@ -1,0 +1,5 @@
+[[corner]]
+name = "typical"
+
+[corner]
+name = "slow_hot"

@@ -1,0 +1,1 @@
+vdd = 3.3 V

@@ -1,0 +1,4 @@
+library = "rc"
+
+[library.cells]
+name = "mixer_core"

@@ -1,0 +1,131 @@
+package require tcltest
+namespace import ::tcltest::test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {netlist toml ngspice ft size project} {
+    source [file join $root lib $library.tcl]
+}
+
+set corners [project::corners [project::limits $root]]
+set spec [project::spec $root]
+set curves [ft::read_csv [file join $root char npn13g2_ft.csv]]
+set kit [size::rppd_kit [file join [ngspice::kit_folder] models]]
+
+proc sized {args} {
+    global corners spec curves kit
+    set table $spec
+    foreach {path value} $args {
+        dict set table {*}$path $value
+    }
+    size::design $corners $table $curves $kit
+}
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+# the committed table
+
+test design-counts {} {
+    set sizes [sized]
+    list [dict get $sizes mixer quad] [dict get $sizes mixer lower] \
+        [dict get $sizes splitter lo_instances] [dict get $sizes splitter rf_instances]
+} {2 4 2 4}
+
+test design-resistors {} {
+    set sizes [sized]
+    lassign [dict get $sizes mixer degeneration] width length
+    list [format %.0f [size::rppd_ohms $kit $width $length]] [format %.0f [dict get $sizes mixer load]]
+} {287 625}
+
+test design-netlist-reads-back {} {
+    set sizes [sized]
+    set path [file join $root build test-size mixer_core.spice]
+    project::write $path [size::mixer_netlist $sizes {le 0.9u we 0.07u} test]
+    set devices [netlist::devices [netlist::read_subckt $path mixer_core]]
+    lmap device $devices {dict get $device count}
+} {2 2 2 2 4 4 1 1}
+
+# rule 1: the fT floor, just past the lowest device and just under it
+test floor-just-met {} {
+    dict get [sized {hbt ft_floor_hz} 64e9] mixer quad
+} 2
+
+test floor-just-missed {} {
+    string match "rule 1: the quad runs at*under the floor of 65 GHz" [failure {sized {hbt ft_floor_hz} 65e9}]
+} 1
+
+test floor-at-unit-current {} {
+    string match "rule 1: fT at the unit current*" [failure {sized {hbt ft_floor_hz} 200e9}]
+} 1
+
+test fraction-below-sweep {} {
+    string match "rule 1: ft: the sweep starts above*" [failure {sized {hbt ft_fraction} 0.01}]
+} 1
+
+# rule 3: a copy gain that needs negative degeneration, with room in the
+# swing so that the mismatch budget does not stop it first
+test lo-gain-too-high {} {
+    string match "rule 3: a LO copy gain*" [failure {sized {mixer quad_drive} 6.0 {mixer output_swing_v} 10.0}]
+} 1
+
+# mismatch budget: the quad count steps up just past the swing it fills
+test swing-just-met {} {
+    dict get [sized {mixer output_swing_v} 0.0783] mixer quad
+} 2
+
+# four quad instances would run at 50 uA each, below the fT floor
+test swing-just-missed {} {
+    string match "rule 1: the quad runs at 50.0 uA an instance*" [failure {sized {mixer output_swing_v} 0.0781}]
+} 1
+
+test swing-out-of-reach {} {
+    string match "mismatch budget:*" [failure {sized {hbt offset_sigmas} 1000}]
+} 1
+
+# table entries
+test missing-entry {} {
+    failure {size::design $corners [dict remove $spec mixer] $curves $kit}
+} {design table: mixer.quad_drive is missing}
+
+test garbled-entry {} {
+    failure {sized {mixer tail_a} 0.8mA}
+} {design table: mixer.tail_a is not a number: 0.8mA}
+
+test negative-entry {} {
+    failure {sized {splitter lo_tail_a} -1e-3}
+} {design table: splitter.lo_tail_a must be positive, got -0.001}
+
+test no-curve-for-corner {} {
+    failure {size::design $corners $spec [dict remove $curves {wcs 125.0}] $kit}
+} {rule 1: no fT curve for HBT corner wcs at 125.0 C}
+
+# rppd: the length for a resistance, and the kit files
+test rppd-round-trip {} {
+    set length [size::rppd_length $kit 333.3 2.0 0.01]
+    list $length [expr {abs([size::rppd_ohms $kit 2.0 $length] - 333.3) < 1.5}]
+} {2.3 1}
+
+test rppd-below-heads {} {
+    string match "an rppd of 1.0 um width cannot be as low as*" [failure {size::rppd_length $kit 60 1.0 0.01}]
+} 1
+
+test rppd-kit-missing {} {
+    failure {size::rppd_kit /nonexistent/models}
+} {/nonexistent/models/cornerRES.lib: file not found or not readable}
+
+# the rppd equation against the kit model in ngspice, at one size
+test rppd-against-simulation {} {
+    set folder [file join $root build test-size rppd]
+    file delete -force $folder
+    set deck "rppd resistance at 1 mA\n[ngspice::corner_header {name typical process tt vdd 3.3 temp 27}]"
+    append deck "itest 0 a dc 1m\nxr a 0 0 rppd w=2u l=2.3u\n.op\n.control\nrun\nlet r = v(a) / 1m\necho \"r = \$&r\"\n.endc\n.end\n"
+    set simulated [dict get [ngspice::run $folder $deck] r]
+    set equation [size::rppd_ohms $kit 2.0 2.3]
+    list [expr {abs($simulated / $equation - 1) < 0.01}] [format %.0f $equation]
+} {1 333}
+
+tcltest::cleanupTests

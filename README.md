@@ -6,7 +6,9 @@ The detector is built from an input termination, an active splitter (LO copy gai
 
 ## Status
 
-Only the mixer core (mixer_core) is drawn so far. It holds the Gilbert quad and the degenerated lower pair, each device made of k = 4 repeated npn13G2 instances (Nx = 1), with two rppd degeneration resistors of about 200 ohm.
+The mixer core and the active splitter are sized by fog-gauge and drawn so far. Their sizes and the equations behind them are in doc/sizing.md.
+
+The mixer core (mixer_core) holds the Gilbert quad and the degenerated lower pair. Each quad device is made of two repeated npn13G2 instances (Nx = 1) and each lower-pair device of four, so that every instance runs at 100 uA. The two rppd degeneration resistors are about 290 ohm.
 
 | Port | Description |
 |---|---|
@@ -16,22 +18,56 @@ Only the mixer core (mixer_core) is drawn so far. It holds the Gilbert quad and 
 | tail | common end of the degeneration resistors |
 | vss | substrate and guard rings |
 
-Its testbench (benches/mixer_core.sp) drives the core with ideal loads, tail and splitter copies at 4 GHz. The project's own rows hold the square-law deviation at 40 mV to at most 1 % and the largest HBT collector-emitter voltage to at most 1.5 V, at all three corners on the extracted netlist. Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
+Its testbench (benches/mixer_core.sp) drives the core with ideal loads, tail and splitter copies at 4 GHz. The project's own rows hold the square-law deviation at 40 mV to at most 1 % and the largest HBT collector-emitter voltage to at most 1.5 V, at all three corners on the extracted netlist.
+
+The active splitter (splitter) makes the two copies of the detector input. It holds two npn13G2 pairs on the same input with 200 ohm rppd loads. Each LO-pair device is made of two repeated instances and each RF-pair device of four. The LO pair is degenerated to a gain of about 0.15 and the RF pair to about 1.15 at DC, so that the RF gain stays inside its row from fast_cold at 2 GHz to slow_hot at 6 GHz. The tail currents come from outside the cell.
+
+| Port | Description |
+|---|---|
+| inp, inn | input, common mode about VDD - 0.5 V |
+| lop, lon | LO copy (collectors of the LO pair) |
+| rfp, rfn | RF copy (collectors of the RF pair) |
+| tail_lo, tail_rf | tail currents, 0.6 mA for the LO pair and 1.0 mA for the RF pair |
+| vdd | supply of the loads |
+| vss | substrate and guard rings |
+
+Its testbench (benches/splitter.sp) loads each output with 50 fF, which stands for the coupling network and the mixer bases. Its rows hold the LO gain between 0.10 and 0.20, the RF gain between 0.8 and 1.2, the phase difference of the two copies to at most 10 degrees and the largest HBT collector-emitter voltage to at most 1.5 V, at 2, 4 and 6 GHz at all three corners on the extracted netlist. The bench takes gain and phase from the fundamental of a transient run, because ngspice in batch mode drops the AC measures of a deck that also runs a transient.
+
+We also tried four instances in the LO pair, at a 0.8 mA tail so that each instance keeps its fT. The phase difference between the copies then grew to 23 degrees at typical and 6 GHz on the extracted netlist, against 8.7 degrees with two (signoff runs of 2026-12-22), so the LO pair keeps two.
+
+Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
+
+## Sizing
+
+fog-gauge sweeps fT of one npn13G2 emitter at every HBT corner and temperature of the specification (`fog-gauge ft`, written to char/npn13g2_ft.csv). `fog-gauge size` then reads the curves, the corners and the design table (spec/detector.toml) and writes the netlists, the bench values (benches/sizes.inc) and the sizing report. Finally it runs the mixer core bench on the new netlist at every corner, and it stops if the law deviates by more than 1 % at the coldest one.
+
+| Command | What it does |
+|---|---|
+| `fog-gauge ft [OUTPUT]` | fT sweep from 10 uA to 3 mA at VCE = 1 V, fT = f \|h21\| at 10 GHz |
+| `fog-gauge size [CURVES] [FOLDER]` | sizing, netlists, bench values and doc/sizing.md |
+| `fog-gauge sim BENCH [CORNER]` | runs benches/BENCH.sp on the schematic and prints its figures |
+| `fog-gauge devices NETLIST CELL` | lists the devices of a cell, repeated instances grouped |
+
+Every ngspice run gets a folder of its own under build/, with its own .spiceinit that names the kit's OSDI files in full, and runs single-threaded with PDK=ihp-sg13g2. The runs of one command share the cores. `make sizes` renews the committed curves, netlists, bench values and report. `make` rebuilds them under build/size, and sign-off checks that they equal the committed ones.
 
 ## Sign-off
 
 The project needs the `signoff` command on PATH. It runs DRC, LVS, extraction, the specification's rows at every corner and the planted faults, from signoff/detector.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-Magic extracts no resistance in the wires to an npn13G2, so the extracted mixer core carries the capacitance of its wiring and the resistance of the other wires only. This is open in signoff/pending. As a stand-in, `make wire-study` puts 15.5 ohm in series with every collector and emitter of the schematic (150 squares of metal4 at its highest sheet resistance, longer than any wire of the cell) and runs the mixer core bench at each corner.
+Magic extracts no resistance in the wires to an npn13G2, so the extracted mixer core and splitter carry the capacitance of that wiring and the resistance of the other wires only. This is open in signoff/pending. As a stand-in, `make wire-study` puts 20.6 ohm in series with every collector and emitter of the schematic (200 squares of metal4 at its highest sheet resistance, longer than any track of either cell) and runs both cells' benches at every corner.
 
 ## Use
 
-    make          # builds the layouts and runs signoff run signoff/detector.toml
+    make          # sizes from the sweep, builds the layouts and runs signoff run signoff/detector.toml
     make test     # unit tests, ending with "N passed, N failed"
 
 `bin/fog-gauge --help` lists the tool's commands.
 
 The flow needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, KLayout 0.30 with its Python module (as $PYTHON_EXE), netgen, ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. Every IHP run sets PDK=ihp-sg13g2 itself, because these machines set PDK=sky130A.
+
+## Studies
+
+Two decks are run by hand and not by sign-off. `make wire-study` is the stand-in for the wire resistance that extraction leaves out (see Sign-off). `fog-gauge sim mixer_core_noise` prints the output noise of the mixer core through an ideal, noiseless two-pole 200 MHz filter, referred to a differential current, and shows that the filter of the plan passes more noise than gain recovery can take (see the design review).
 
 ## Layout
 
@@ -44,6 +80,10 @@ The layout is written in Magic Tcl and built by make into build/gds. The npn13G2
 | outputs | outp and outn swap tracks between the two channels, so both see the same stubs |
 | guard ring | closed p+ ring around every HBT row, tied to vss |
 | labels | every port and every net that a bench probes (quad_ep, quad_en, rf_ep, rf_en) |
+
+The splitter puts each pair in a row of its own, interdigitated ABAB with a dummy at each end and a closed p+ ring around it, and the two rows face each other across the input channel. The cell is mirror-symmetric about its centre line, where the two tracks of every differential net swap places (one bridges over on metal5, the other under on metal3), so both sides of a pair see the same wiring. Its loads are only 200 ohm and a single via adds about 9 ohm, so every via on the path of a load, a degeneration resistor or an emitter is an array of cuts. The labels are the ports and the emitter nets that the bench probes (lo_e1, lo_e2, rf_e1, rf_e2).
+
+The helpers that both cell scripts use (device checks, shapes, stubs, guard rings and the rppd placement) are in layout/common.tcl.
 
 ## Faults
 
