@@ -75,8 +75,8 @@ The layout is written in Magic Tcl and built by make into build/gds. The npn13G2
 
 | Rule | mixer_core |
 |---|---|
-| quad | common centroid, rows ABBA and BAAB, one dummy at each row end |
-| lower pair | interdigitated, a dummy at each end |
+| quad | common centroid over two rows, each pair laid AB in one row and BA in the other (ABBA and BAAB within a row from four instances a device), one dummy at each row end |
+| lower pair | interdigitated and mirrored (ABAB BABA) in the widest row, with the quad rows centred over it, a dummy at each end |
 | outputs | outp and outn swap tracks between the two channels, so both see the same stubs |
 | guard ring | closed p+ ring around every HBT row, tied to vss |
 | labels | every port and every net that a bench probes (quad_ep, quad_en, rf_ep, rf_en) |
