@@ -42,3 +42,15 @@ proc project::bench_deck {bench_path header netlists root} {
     set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
     return "[lindex $lines 0]\n$header\n$cells\n$body"
 }
+
+# One bench at several corners, each in a run folder of its own under runs.
+# Returns the figures of each corner in the order given.
+proc project::run_bench {bench_path corners netlists root runs} {
+    file delete -force $runs
+    set jobs {}
+    foreach corner $corners {
+        set deck [project::bench_deck $bench_path [ngspice::corner_header $corner] $netlists $root]
+        lappend jobs [dict create folder [file join $runs [dict get $corner name]] deck $deck]
+    }
+    return [ngspice::run_all $jobs]
+}

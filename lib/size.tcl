@@ -344,3 +344,28 @@ proc size::report {sizes generator} {
     lappend lines ""
     return [join $lines \n]
 }
+
+# Rule 4 on the simulated core: rows of {corner temp law_deviation_pct
+# vce_max_v}, held at the coldest corner to the budget in percent
+proc size::law_check {rows budget} {
+    if {![llength $rows]} {
+        error "rule 4: no law figures"
+    }
+    set cold [lindex [lsort -real -index 1 $rows] 0]
+    lassign $cold name temp deviation
+    if {$deviation > $budget} {
+        error "rule 4: the law deviates by [format %.3f $deviation] % at $name, over [format %g $budget] %"
+    }
+    return $cold
+}
+
+proc size::law_section {rows budget} {
+    set lines [list "" "## Law of the core on the schematic" ""]
+    lappend lines "The mixer core bench (benches/mixer_core.sp) was run on the netlist above with ideal loads, tail and splitter copies. Rule 4 holds the deviation at the coldest corner to [format %g $budget] %." ""
+    lappend lines "| Corner | Temperature (C) | law_deviation_pct | vce_max_v (V) |" "|---|---|---|---|"
+    foreach row $rows {
+        lassign $row name temp deviation vce
+        lappend lines "| $name | $temp | [format %.3f $deviation] | [format %.3f $vce] |"
+    }
+    return [join $lines \n]\n
+}

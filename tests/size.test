@@ -128,4 +128,25 @@ test rppd-against-simulation {} {
     list [expr {abs($simulated / $equation - 1) < 0.01}] [format %.0f $equation]
 } {1 333}
 
+# rule 4 on the simulated law: the coldest corner, given in either order
+test law-coldest-rising {} {
+    lindex [size::law_check {{typical 27 0.9 1.2} {fast_cold -40 0.99 1.4}} 1.0] 0
+} fast_cold
+
+test law-coldest-falling {} {
+    lindex [size::law_check {{fast_cold -40 0.99 1.4} {typical 27 0.9 1.2}} 1.0] 0
+} fast_cold
+
+test law-just-past-budget {} {
+    failure {size::law_check {{typical 27 0.5 1.2} {fast_cold -40 1.01 1.4}} 1.0}
+} {rule 4: the law deviates by 1.010 % at fast_cold, over 1 %}
+
+test law-warm-corner-not-held {} {
+    lindex [size::law_check {{slow_hot 125 1.5 1.1} {fast_cold -40 0.4 1.4}} 1.0] 0
+} fast_cold
+
+test law-no-figures {} {
+    failure {size::law_check {} 1.0}
+} {rule 4: no law figures}
+
 tcltest::cleanupTests

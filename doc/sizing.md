@@ -19,7 +19,7 @@ The mixer core and the active splitter are sized by the rules below, in the orde
 
 ## Law of the core on the schematic
 
-The mixer core bench (benches/mixer_core.sp) was run on the netlist above with ideal loads, tail and splitter copies. Rule 4 holds the deviation at the coldest corner to 1.0 %.
+The mixer core bench (benches/mixer_core.sp) was run on the netlist above with ideal loads, tail and splitter copies. Rule 4 holds the deviation at the coldest corner to 1 %.
 
 | Corner | Temperature (C) | law_deviation_pct | vce_max_v (V) |
 |---|---|---|---|
