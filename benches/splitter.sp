@@ -1,30 +1,10 @@
 active splitter: copy gains, phase match and HBT headroom at one frequency
 
-* Each output carries 50 fF, which stands for the coupling network and the
-* mixer bases that the copy drives.
 .include "$ROOT/benches/sizes.inc"
 .param freq=4e9
-.param vcm={vdd-0.5} amp=40m
-
-vsup vdd 0 {vdd}
-vinp inp 0 dc {vcm} sin({vcm} {amp/2} {freq})
-vinn inn 0 dc {vcm} sin({vcm} {-amp/2} {freq})
-itail_lo tail_lo 0 {splitter_lo_itail}
-itail_rf tail_rf 0 {splitter_rf_itail}
-clop lop 0 {splitter_cload}
-clon lon 0 {splitter_cload}
-crfp rfp 0 {splitter_cload}
-crfn rfn 0 {splitter_cload}
-
-* The ideal tails leave the operating point hard to find at slow_hot, so the
-* tail nodes start near their expected voltages.
-.nodeset v(tail_lo)={vdd-1.6} v(tail_rf)={vdd-1.4}
+.include "$ROOT/benches/splitter_drive.inc"
 
 xdut inp inn lop lon rfp rfn tail_lo tail_rf vdd 0 splitter
-
-* references for the fundamental
-vsine sine 0 sin(0 1 {freq})
-vcosine cosine 0 sin(0 1 {freq} 0 0 90)
 
 .tran {0.005/freq} {8/freq}
 

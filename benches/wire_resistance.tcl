@@ -9,11 +9,12 @@ source [file join $root lib netlist.tcl]
 # any track of either cell (the widest cell is about 74 um across)
 set ohms 20.6
 set cells {mixer_core splitter}
+set benches {mixer_core mixer_core splitter splitter splitter splitter_band}
 
 set study [file join $root build wire_resistance]
 file delete -force $study
 file mkdir $study
-foreach folder {signoff benches netlist} {
+foreach folder {signoff benches netlist lib spec} {
     file copy [file join $root $folder] $study
 }
 
@@ -42,17 +43,17 @@ foreach cell_name $cells {
 
 # the schematic as drawn, then with the wire resistors
 set failed 0
-foreach cell_name $cells {
+foreach {cell_name bench} $benches {
     foreach {label folder} [list "as drawn" $root "[format %g $ohms] ohm" $study] {
         cd $folder
-        set status [catch {exec signoff sim signoff/detector.toml $cell_name --schematic 2>@1} output]
+        set status [catch {exec signoff sim signoff/detector.toml $bench --schematic 2>@1} output]
         set rows [regexp -all -inline -line {^row .*$} $output]
         if {$status || ![llength $rows]} {
-            puts "wire_resistance: $cell_name with wires $label failed\n$output"
+            puts "wire_resistance: $bench of $cell_name with wires $label failed\n$output"
             set failed 1
             continue
         }
-        puts "$cell_name, wires $label:"
+        puts "$bench ($cell_name), wires $label:"
         foreach row $rows {
             puts "  $row"
         }

@@ -8,15 +8,20 @@ read by three readers who had no part in it, and every fault they could show
 with a concrete case is listed below with its fix.
 
 So far the mixer core (mixer_core) and the active splitter (splitter)
-exist, sized by fog-gauge and each with a testbench of its own. The mixer
-core bench prints vce_max_v and law_deviation_pct, and the splitter bench
-prints the two copy gains, their phase difference and vce_max_v. Where a
+exist, sized by fog-gauge, each with testbenches of its own. The mixer
+core bench prints vce_max_v and law_deviation_pct, and the splitter benches
+print the two copy gains, their phase difference, their product across the
+band and vce_max_v. Where a
 covering test does not exist yet, the table names the part of the work that
 will bring it.
 
 Rows 10 to 13 come from a second reading of the plan and the specification,
 in which nothing was simulated. Each was worked through again here, by the
 shortest simulation where one could show it, and holds as the row states.
+Rows 14 and 15 come from the review of the first two extracted cells, and
+rows 16 to 20 from one more reading of the plan after it took in rows 10 to
+15. Of these, only row 15 has been worked here so far. The others stand as
+the plan states them, with the part that will bring their test.
 
 .. list-table::
    :header-rows: 1
@@ -196,10 +201,106 @@ shortest simulation where one could show it, and holds as the row states.
      - Not built. The flat bench must print it that way, listed as
        fog-gauge:case:flatness_definition.
 
+   * - 14
+     - Eight mismatch samples of the mixer core at typical put the
+       zero-amplitude output between -13.7 and +21.3 mV (sigma 12.2 mV),
+       while the whole signal from zero to 2 A2 is 3.4 mV. A buffer sized
+       for a 4 sigma offset has a gain near 8, and the signal then spans
+       1.8 LSB of a 6-bit ADC.
+     - Blocks the 6-bit row and a usable ADC range. The repeated instances
+       of row 7 are not enough.
+     - An 8-bit offset trim DAC (TRIM<7:0>, a sign and seven bits), set by a
+       successive-approximation search at zero amplitude, places the zero
+       reading at -0.45 +- 0.05 V. The buffer gain is set at slow_hot,
+       where the conversion is lowest.
+     - Not built. recover.span_v and recover_mc.span_v (at least 0.3 V) and
+       the zero-reading row come with the filter, the buffer and the trim
+       DAC.
+   * - 15
+     - The extracted splitter at typical has an LO copy gain of 0.154 at
+       2 GHz and 0.142 at 6 GHz, and an RF copy gain of 1.073 and 0.928.
+       Their product falls by 1.96 dB across the band, twice the 1 dB of the
+       whole detector, before the mixer adds anything. Each copy rolls off
+       at its collector pole, which the 50 fF load and 13.5 fF of RF
+       collector wiring put near 13 GHz.
+     - Blocks flatness.
+     - A cap_cmim across each degeneration resistor puts a zero in the
+       emitter of each copy (rule 9, see doc/sizing.md). The RF zero sits
+       at 0.77 of its collector pole and the LO zero at 1.35, which keeps
+       the product flat and the two copies within 8 degrees of each other.
+       The RF DC gain drops from 1.15 to 1.10, because the RF copy no
+       longer loses gain towards 6 GHz. The zeros assume the 50 fF bench
+       load. The extracted mixer core's bases measure 28 to 33 fF a side
+       at the LO copy and 9 to 11 fF at the RF copy, so the RF copy of the
+       whole detector may see a lighter load than its bench.
+     - splitter_band.copy_flatness_db, at most 0.5 dB at all three corners
+       after extraction (0.07 to 0.16 dB in the sign-off run of
+       2026-12-22), with the splitter's gain and phase rows. The rows on
+       mixer_core_input keep each side of the core's bases under 40 fF.
+       The detector's flat bench, which sees the real coupling network,
+       comes with the top cell.
+   * - 16
+     - Through a 1 MHz output pole and a mean of 1000 samples, 22 pA per
+       root hertz of output noise leaves 1.58 nA on a reading. That is a
+       gain sigma of 0.45 % at typical and about 0.56 % at slow_hot, where
+       the conversion is 0.75 of typical while the shot noise stays. A
+       lower pole gains about 2 %.
+     - Misses noise.gain_sigma_pct at slow_hot.
+     - The mixer tail is sized from the noise rows at slow_hot with every
+       noise source counted (about 1.2 mA), and the degeneration is scaled
+       with it.
+     - Not built. The noise rows at every corner after extraction come
+       with the noise bench, and the supply rows at fast_cold with the
+       bias generator.
+   * - 17
+     - Six magnitude bits with a 40 mV step and a chain gain of 176 cover
+       only 1.17 sigma of a 2.15 V output offset, so about 10 of 40 samples
+       cannot be trimmed.
+     - Fails the span row in a quarter of the samples.
+     - A sign and seven bits, a -0.45 +- 0.05 V window, and a monotonic DAC
+       with thermometer upper bits where a binary MSB would break the
+       window.
+     - Not built. The zero-reading and span rows over 40 samples come with
+       the trim DAC.
+   * - 18
+     - The quad's conversion goes with 1/VT and varies 1.71 times from
+       slow_hot to fast_cold. A gain that gives 0.6 V at slow_hot puts 2 A2
+       at +0.58 V at fast_cold, so M4 at a true gain of 2 clips and the
+       gain reads 5 % off.
+     - Breaks gain_recovery at -40 C and the 6-bit row.
+     - The span of at least 0.3 V is set at slow_hot, recover prints span_v
+       and max_output_v at every corner, and one buffer stage has a gain
+       that rises with absolute temperature.
+     - Not built. recover.span_v, recover.max_output_v and
+       recover_mc.span_v come with the buffer and the recover bench.
+   * - 19
+     - A follower of about 400 ohm that drives 32 kohm and 4 pF reads 1.24 %
+       of an unsettled step low. 13 ns into the short 2 A2 step about 90 %
+       is unsettled, so short_step_error_pct reads 0.2 to 1.1 % on a
+       correct circuit, against 0.1 %.
+     - Fails a correct circuit and hides a real drift.
+     - The output stage is a follower with local feedback whose charging
+       error stays under 0.05 % of a step. The short and long readings are
+       taken at the same node, ahead of the output pole, and
+       output_agreement_pct compares that node with the outputs.
+     - Not built. recover.short_step_error_pct and
+       recover.output_agreement_pct (at most 0.1 %) come with the buffer
+       and the recover bench.
+   * - 20
+     - A 2.72 us long step in every recover run is 12.3 times the simulated
+       time at every frequency and corner, about 74 CPU minutes for recover
+       and as much again for the gain entry of the output short.
+     - Breaks the 60 minute CI limit.
+     - The long step runs only at 2 GHz, the deck's default frequency,
+       which is the run that the settling row reads.
+     - Not built. make budget and the CI wall time in each closing note
+       come with the recover bench.
+
 The readers found the arithmetic of the EN-high level plan sound and
 conservative, because the real VBE near 0.17 mA per emitter is 0.72, 0.82 and
 0.88 V. The filter ripple and settling, the range of the fT sweep (the peaks
 fall at 2.1 to 2.6 mA) and the input capacitance against the match row (about
 30 fF per side against 354 fF allowed at 6 GHz) were also found sound. No
 reader worked a flatness budget from the collector poles of the splitter, or
-start-up on an EN edge in simulation, and both stay open.
+start-up on an EN edge in simulation. The first is now row 15, and the
+second is row 10.

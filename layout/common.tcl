@@ -38,10 +38,10 @@ proc npn_count {cell role device} {
     return [dict get $device count]
 }
 
-# width and length in um
-proc rppd_size {cell role device} {
-    if {[dict get $device model] ne "rppd" || [dict get $device count] != 1} {
-        error "$cell layout: $role must be one rppd"
+# width and length in um of a device that is one instance of model
+proc device_size {cell role device model} {
+    if {[dict get $device model] ne $model || [dict get $device count] != 1} {
+        error "$cell layout: $role must be one $model"
     }
     foreach key {w l} {
         if {![dict exists $device params $key]} {
@@ -49,6 +49,10 @@ proc rppd_size {cell role device} {
         }
     }
     return [list [expr {[dict get $device params w] * 1e6}] [expr {[dict get $device params l] * 1e6}]]
+}
+
+proc rppd_size {cell role device} {
+    return [device_size $cell $role $device rppd]
 }
 
 # shapes on the 5 nm grid
@@ -157,6 +161,30 @@ proc place_rppd {name w l x y direction} {
         return [list $high $low]
     }
     return [list $low $high]
+}
+
+# One cap_cmim from Magic's generator, centred on x and y. The cell's
+# outline is its metal5 bottom plate, 0.6 um wider than the MIM on every
+# side, and the metal6 over its top plate sits at the centre.
+proc place_cmim {name side x y} {
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::cap_cmim $name w $side l $side nx 1 ny 1
+    select cell $name
+    set bounds [box values]
+    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    move to [snap [expr {$x - $width / 2.0}]] [snap [expr {$y - $height / 2.0}]]
+    select clear
+    return $width
+}
+
+# side in um of a square cap_cmim
+proc cmim_side {cell role device} {
+    lassign [device_size $cell $role $device cap_cmim] width length
+    if {abs($length - $width) > 1e-6} {
+        error "$cell layout: $role must be square"
+    }
+    return $width
 }
 
 # devices of the cell, from the netlist that make names

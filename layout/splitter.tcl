@@ -5,7 +5,8 @@
 # row is interdigitated (ABAB) between two dummies and is mirror-symmetric
 # about the centre line, where A maps onto B. The two tracks of a differential
 # net swap places at the centre line, so each side of a pair sees the same
-# stubs. Loads and degeneration hang off the outer channels.
+# stubs. Loads, degeneration and the emitter-zero capacitors hang off the
+# outer channels.
 #
 # A load of 200 ohm leaves little room for wiring, and each single via adds
 # about 9 ohm, so every via on the path of a load, a degeneration resistor or
@@ -31,6 +32,10 @@ set roles {
     rs_lo2 {lo_e2 tail_lo vss}
     rs_rf1 {rf_e1 tail_rf vss}
     rs_rf2 {rf_e2 tail_rf vss}
+    ce_lo1 {tail_lo lo_e1}
+    ce_lo2 {tail_lo lo_e2}
+    ce_rf1 {tail_rf rf_e1}
+    ce_rf2 {tail_rf rf_e2}
 }
 set found [match_roles splitter $devices $roles]
 
@@ -51,6 +56,15 @@ foreach {left right} {rl_lon rl_lop rl_rfn rl_rfp rs_lo1 rs_lo2 rs_rf1 rs_rf2} {
     }
     dict set sizes $left $size
     dict set sizes $right $size
+}
+
+foreach {left right} {ce_lo1 ce_lo2 ce_rf1 ce_rf2} {
+    set side [cmim_side splitter $left [dict get $found $left]]
+    if {[cmim_side splitter $right [dict get $found $right]] != $side} {
+        error "splitter layout: $left and $right differ"
+    }
+    dict set sizes $left $side
+    dict set sizes $right $side
 }
 
 # geometry in um
@@ -84,9 +98,9 @@ set rf_y [expr {$input_top - $input_height - $cell_bottom}]
 # pairs differ in count.
 set groups [dict create \
     lo [dict create y $lo_y turned 0 direction 1 lean 1 a a1 b a2 \
-        loads {rl_lon rl_lop} degeneration {rs_lo1 rs_lo2} tail tail_lo] \
+        loads {rl_lon rl_lop} degeneration {rs_lo1 rs_lo2} zeros {ce_lo1 ce_lo2} tail tail_lo] \
     rf [dict create y $rf_y turned 1 direction -1 lean -1 a b1 b b2 \
-        loads {rl_rfn rl_rfp} degeneration {rs_rf1 rs_rf2} tail tail_rf]]
+        loads {rl_rfn rl_rfp} degeneration {rs_rf1 rs_rf2} zeros {ce_rf1 ce_rf2} tail tail_rf]]
 
 proc track_y {edge direction index} {
     global track_pitch
@@ -273,6 +287,33 @@ dict for {name group} $groups {
         lassign [lindex $tail_heads 1] tail_right
         rect m3 $tail_left [expr {$tail_y - 0.3}] $tail_right [expr {$tail_y + 0.3}]
         pin $tail m3 -0.3 [expr {$tail_y - 0.3}] 0.3 [expr {$tail_y + 0.3}]
+
+        # Emitter zeros: a cap_cmim over each degeneration resistor. The
+        # bottom plate takes the emitter from the near head's stub through
+        # a metal4 jumper, landing in the plate's margin and not under the
+        # MIM. The top plates are joined on metal6 and go down to the tail
+        # bar at the centre line.
+        set via_y [expr {$last_track + $direction * 0.9}]
+        set plate_centres {}
+        foreach role $zeros x_sign {-1 1} {
+            set x_resistor [expr {$x_sign * $pitch}]
+            set x_plate [expr {$x_sign * ($pitch + 0.9)}]
+            pad via3 $x_resistor $via_y
+            rect m4 [expr {$x_resistor - $x_sign * $pad_half}] [expr {$via_y - $pad_half}] \
+                [expr {$x_plate + $x_sign * $pad_half}] [expr {$via_y + $pad_half}]
+            pad via4 $x_plate $via_y
+            set plate [expr {[dict get $sizes $role] + 1.2}]
+            set plate_y [expr {$via_y + $direction * ($plate / 2.0 - 0.4)}]
+            place_cmim $role [dict get $sizes $role] $x_plate $plate_y
+            lappend extents [expr {abs($x_plate) + $plate / 2.0}]
+        }
+        set top_half 0.82
+        rect m6 [expr {-$pitch - 0.9}] [expr {$plate_y - $top_half}] [expr {$pitch + 0.9}] [expr {$plate_y + $top_half}]
+        rect via5 -0.31 [expr {$plate_y - 0.31}] 0.31 [expr {$plate_y + 0.31}]
+        rect m5 -0.5 [expr {min($plate_y, $tail_y) - 0.5}] 0.5 [expr {max($plate_y, $tail_y) + 0.5}]
+        pad via4 0 $tail_y
+        rect m4 [expr {-$pad_half}] [expr {$tail_y - $pad_half}] [expr {0.9 + $pad_half}] [expr {$tail_y + $pad_half}]
+        pad via3 0.9 $tail_y
 
         # supply rail
         set extreme [expr {$direction > 0 ? [tcl::mathfunc::max {*}$far_heads] : [tcl::mathfunc::min {*}$far_heads]}]

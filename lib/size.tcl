@@ -30,25 +30,31 @@ proc size::positive {table path} {
     return $value
 }
 
-# rppd sheet and head resistance, read from the kit's model files
-proc size::rppd_kit {models} {
-    set corners [file join $models cornerRES.lib]
-    set model [file join $models resistors_mod.lib]
-    foreach path [list $corners $model] {
+# The texts of kit model files, in the order given, or an error naming the
+# first one that cannot be read
+proc size::kit_texts {args} {
+    foreach path $args {
         if {![file readable $path]} {
             error "$path: file not found or not readable"
         }
     }
-    set handle [open $corners r]
-    set text [read $handle]
-    close $handle
-    if {![regexp {(?s)\.LIB res_typ\s.*?rsh_rppd\s*=\s*([0-9.eE+-]+).*?\.ENDL res_typ} $text -> rsh]} {
+    return [lmap path $args {
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        set text
+    }]
+}
+
+# rppd sheet and head resistance, read from the kit's model files
+proc size::rppd_kit {models} {
+    set corners [file join $models cornerRES.lib]
+    set model [file join $models resistors_mod.lib]
+    lassign [size::kit_texts $corners $model] corner_text model_text
+    if {![regexp {(?s)\.LIB res_typ\s.*?rsh_rppd\s*=\s*([0-9.eE+-]+).*?\.ENDL res_typ} $corner_text -> rsh]} {
         error "$corners: no rsh_rppd in section res_typ"
     }
-    set handle [open $model r]
-    set text [read $handle]
-    close $handle
-    if {![regexp {(?s)\.subckt rppd .*?\.ends} $text body]} {
+    if {![regexp {(?s)\.subckt rppd .*?\.ends} $model_text body]} {
         error "$model: no subcircuit rppd"
     }
     if {![regexp {rzspec\s*=\s*([0-9.eE+-]+)} $body -> rzspec]
@@ -75,6 +81,41 @@ proc size::rppd_length {kit ohms w grid} {
     }
     set length [expr {$body * ($w + [dict get $kit widening]) / [dict get $kit rsh]}]
     return [format %.6g [expr {max(1, round($length / $grid)) * $grid}]]
+}
+
+# cap_cmim capacitance per um2 and per um of edge, read from the kit's
+# model files
+proc size::cmim_kit {models} {
+    set corners [file join $models cornerCAP.lib]
+    set model [file join $models capacitors_mod.lib]
+    lassign [size::kit_texts $corners $model] corner_text model_text
+    if {![regexp {(?s)\.LIB cap_typ\s.*?cap_carea\s*=\s*([0-9.eE+-]+).*?\.ENDL cap_typ} $corner_text -> area]} {
+        error "$corners: no cap_carea in section cap_typ"
+    }
+    if {![regexp {\.model cmim_core C \([^)]*CJSW=([0-9.eE+-]+)} $model_text -> edge]} {
+        error "$model: no CJSW in model cmim_core"
+    }
+    return [dict create area $area edge $edge]
+}
+
+# the kit's rppd figures, with the cap_cmim ones under the key cmim
+proc size::kit {models} {
+    set kit [size::rppd_kit $models]
+    dict set kit cmim [size::cmim_kit $models]
+    return $kit
+}
+
+# capacitance in F of a square cap_cmim of side in um
+proc size::cmim_farads {kit side} {
+    return [expr {[dict get $kit area] * $side * $side + [dict get $kit edge] * 4.0 * $side}]
+}
+
+# side in um of a square cap_cmim, on the drawing grid
+proc size::cmim_side {kit farads grid} {
+    set area [dict get $kit area]
+    set edge [dict get $kit edge]
+    set side [expr {(-4.0 * $edge + sqrt(16.0 * $edge * $edge + 4.0 * $area * $farads)) / (2.0 * $area)}]
+    return [format %.6g [expr {max(1, round($side / $grid)) * $grid}]]
 }
 
 proc size::corner {corners name} {
@@ -235,6 +276,32 @@ proc size::design {corners spec curves kit} {
             [list R_S "[format %.1f $series] ohm" rppd "w = $copy_width um, l = [format %.2f $copy_length] um, [format %.1f [size::rppd_ohms $kit $copy_width $copy_length]] ohm"]]
     }
 
+    # rule 9: an emitter zero on each copy. The zero sits at a stated
+    # multiple of the copy's collector pole, and cap_cmim across each
+    # degeneration resistor makes it.
+    set cmim [dict get $kit cmim]
+    set cmim_min [size::positive $spec {splitter zero_min_side_um}]
+    set drawn_load [size::rppd_ohms $kit $load_width $load_length]
+    foreach copy {lo rf} {
+        set wiring [size::positive $spec [list splitter ${copy}_wiring_f]]
+        set ratio [size::positive $spec [list splitter ${copy}_zero_ratio]]
+        set collector [expr {$cload + $wiring}]
+        set pole_hz [expr {1.0 / (2.0 * acos(-1) * $drawn_load * $collector)}]
+        set zero_hz [expr {$ratio * $pole_hz}]
+        set series [size::rppd_ohms $kit {*}[dict get $sizes splitter ${copy}_degeneration]]
+        set farads [expr {1.0 / (2.0 * acos(-1) * $zero_hz * $series)}]
+        set side [size::cmim_side $cmim $farads $grid]
+        if {$side < $cmim_min} {
+            error "rule 9: the [string toupper $copy] zero needs [format %.2f [expr {$farads * 1e15}]] fF, a cap_cmim of $side um, under the smallest side of [format %g $cmim_min] um"
+        }
+        dict set sizes splitter ${copy}_zero $side
+        lappend steps [list 9 "Splitter [string toupper $copy] emitter zero" \
+            "f_p = 1 / (2 pi R_C (C_load + C_wire)), f_z = x f_p, C_E = 1 / (2 pi f_z R_S)" \
+            [list R_C "[format %.1f $drawn_load] ohm" C_wire "[format %g [expr {$wiring * 1e15}]] fF" x $ratio R_S "[format %.1f $series] ohm"] \
+            [list f_p "[format %.1f [expr {$pole_hz / 1e9}]] GHz" f_z "[format %.1f [expr {$zero_hz / 1e9}]] GHz" \
+                C_E "[format %.1f [expr {$farads * 1e15}]] fF" cap_cmim "w = l = $side um, [format %.1f [expr {[size::cmim_farads $cmim $side] * 1e15}]] fF"]]
+    }
+
     # every device's own density against the fT floor
     set densities [list "quad" [expr {$quad_current / $quad}] "lower pair" [expr {$lower_current / $lower}] \
         "splitter LO pair" [expr {$lo_tail / 2.0 / $lo_count}] "splitter RF pair" [expr {$rf_tail / 2.0 / $rf_count}]]
@@ -314,6 +381,13 @@ proc size::splitter_netlist {sizes emitter generator} {
     foreach copy {lo rf} {
         foreach side {1 2} {
             lappend lines [size::rppd_line xrs_$copy$side [list ${copy}_e$side tail_$copy vss] [dict get $sizes splitter ${copy}_degeneration]]
+        }
+    }
+    lappend lines "" "* emitter zeros, top plate on the tail"
+    foreach copy {lo rf} {
+        set side [dict get $sizes splitter ${copy}_zero]
+        foreach side_index {1 2} {
+            lappend lines "xce_$copy$side_index tail_$copy ${copy}_e$side_index cap_cmim w=[format %g $side]u l=[format %g $side]u"
         }
     }
     lappend lines "" ".ends splitter"

@@ -9,7 +9,7 @@ foreach library {netlist toml ngspice ft size project} {
 set corners [project::corners [project::limits $root]]
 set spec [project::spec $root]
 set curves [ft::read_csv [file join $root char npn13g2_ft.csv]]
-set kit [size::rppd_kit [file join [ngspice::kit_folder] models]]
+set kit [size::kit [file join [ngspice::kit_folder] models]]
 
 proc sized {args} {
     global corners spec curves kit
@@ -39,7 +39,7 @@ test design-resistors {} {
     set sizes [sized]
     lassign [dict get $sizes mixer degeneration] width length
     list [format %.0f [size::rppd_ohms $kit $width $length]] [format %.0f [dict get $sizes mixer load]]
-} {287 625}
+} {275 625}
 
 test design-netlist-reads-back {} {
     set sizes [sized]
@@ -85,6 +85,68 @@ test swing-just-missed {} {
 test swing-out-of-reach {} {
     string match "mismatch budget:*" [failure {sized {hbt offset_sigmas} 1000}]
 } 1
+
+# rule 9: the LO zero cap at the committed ratio, at the smallest side the
+# generator draws, and just under it
+test zero-sides {} {
+    set sizes [sized]
+    list [dict get $sizes splitter lo_zero] [dict get $sizes splitter rf_zero]
+} {2.03 9.14}
+
+test zero-just-met {} {
+    dict get [sized {splitter lo_zero_ratio} 1.39] splitter lo_zero
+} 2
+
+test zero-just-missed {} {
+    failure {sized {splitter lo_zero_ratio} 1.395}
+} {rule 9: the LO zero needs 6.27 fF, a cap_cmim of 1.99 um, under the smallest side of 2 um}
+
+# a wider RF collector load pulls the RF zero down, so the cap grows
+test zero-follows-wiring {} {
+    set narrow [dict get [sized {splitter rf_wiring_f} 5e-15] splitter rf_zero]
+    set wide [dict get [sized {splitter rf_wiring_f} 25e-15] splitter rf_zero]
+    expr {$wide > $narrow}
+} 1
+
+test zero-garbled-ratio {} {
+    failure {sized {splitter rf_zero_ratio} 0.7x}
+} {design table: splitter.rf_zero_ratio is not a number: 0.7x}
+
+test zero-missing-wiring {} {
+    set table $spec
+    dict unset table splitter lo_wiring_f
+    failure {size::design $corners $table $curves $kit}
+} {design table: splitter.lo_wiring_f is missing}
+
+# cap_cmim: the side for a capacitance, the kit files, and the equation
+# against the kit model in ngspice
+test cmim-round-trip {} {
+    set cmim [dict get $kit cmim]
+    size::cmim_side $cmim [size::cmim_farads $cmim 9.43] 0.01
+} 9.43
+
+test cmim-kit-missing {} {
+    failure {size::cmim_kit /nonexistent/models}
+} {/nonexistent/models/cornerCAP.lib: file not found or not readable}
+
+test cmim-against-simulation {} {
+    set folder [file join $root build test-size cmim]
+    file delete -force $folder
+    set deck "cap_cmim at 1 GHz\n[ngspice::corner_header {name typical process tt vdd 3.3 temp 27}]"
+    append deck "vtest a 0 dc 0 ac 1\nxc a 0 cap_cmim w=9.43u l=9.43u\n.control\nac lin 1 1e9 1e9\n"
+    append deck "let c = -imag(i(vtest)) / (2 * pi * 1e9)\necho \"c = \$&c\"\n.endc\n.end\n"
+    set simulated [dict get [ngspice::run $folder $deck] c]
+    set equation [size::cmim_farads [dict get $kit cmim] 9.43]
+    list [expr {abs($simulated / $equation - 1) < 0.01}] [format %.1f [expr {$equation * 1e15}]]
+} {1 134.9}
+
+test splitter-netlist-reads-back {} {
+    set sizes [sized]
+    set path [file join $root build test-size splitter.spice]
+    project::write $path [size::splitter_netlist $sizes {le 0.9u we 0.07u} test]
+    set devices [netlist::devices [netlist::read_subckt $path splitter]]
+    lmap device [lrange $devices end-3 end] {list [dict get $device model] [dict get $device nodes]}
+} {{cap_cmim {tail_lo lo_e1}} {cap_cmim {tail_lo lo_e2}} {cap_cmim {tail_rf rf_e1}} {cap_cmim {tail_rf rf_e2}}}
 
 # table entries
 test missing-entry {} {

@@ -116,7 +116,7 @@ test detector-includes {limits rows first, then the project rows} {
         [lmap corner [dict get $detector corner] {dict get $corner name}] \
         [lrange $names 0 1] [lsearch -all -inline $names core_*] \
         [expr {[dict get $detector spec] eq [concat [dict get $limits spec] [dict get $own spec]]}]
-} {0 detector {typical slow_hot fast_cold} {flatness gain_recovery} {core_law core_vce} 1}
+} {0 detector {typical slow_hot fast_cold} {flatness gain_recovery} {core_law core_vce core_lo_input core_rf_input} 1}
 
 # includes
 test include-list {included files first} {

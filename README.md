@@ -20,7 +20,7 @@ The mixer core (mixer_core) holds the Gilbert quad and the degenerated lower pai
 
 Its testbench (benches/mixer_core.sp) drives the core with ideal loads, tail and splitter copies at 4 GHz. The project's own rows hold the square-law deviation at 40 mV to at most 1 % and the largest HBT collector-emitter voltage to at most 1.5 V, at all three corners on the extracted netlist.
 
-The active splitter (splitter) makes the two copies of the detector input. It holds two npn13G2 pairs on the same input with 200 ohm rppd loads. Each LO-pair device is made of two repeated instances and each RF-pair device of four. The LO pair is degenerated to a gain of about 0.15 and the RF pair to about 1.15 at DC, so that the RF gain stays inside its row from fast_cold at 2 GHz to slow_hot at 6 GHz. The tail currents come from outside the cell.
+The active splitter (splitter) makes the two copies of the detector input. It holds two npn13G2 pairs on the same input with 200 ohm rppd loads. Each LO-pair device is made of two repeated instances and each RF-pair device of four. The LO pair is degenerated to a gain of about 0.15 and the RF pair to about 1.10 at DC. A cap_cmim across each degeneration resistor puts a zero in the emitter of each copy, which cancels the roll-off of the collector pole, so the product of the two copy gains stays flat over the band. The tail currents come from outside the cell.
 
 | Port | Description |
 |---|---|
@@ -31,7 +31,11 @@ The active splitter (splitter) makes the two copies of the detector input. It ho
 | vdd | supply of the loads |
 | vss | substrate and guard rings |
 
-Its testbench (benches/splitter.sp) loads each output with 50 fF, which stands for the coupling network and the mixer bases. Its rows hold the LO gain between 0.10 and 0.20, the RF gain between 0.8 and 1.2, the phase difference of the two copies to at most 10 degrees and the largest HBT collector-emitter voltage to at most 1.5 V, at 2, 4 and 6 GHz at all three corners on the extracted netlist. The bench takes gain and phase from the fundamental of a transient run, because ngspice in batch mode drops the AC measures of a deck that also runs a transient.
+Two testbenches load each output with 50 fF, which stands for the coupling network and the mixer bases. benches/splitter.sp runs at one frequency, and its rows hold the LO gain between 0.10 and 0.20, the RF gain between 0.8 and 1.2, the phase difference of the two copies to at most 10 degrees and the largest HBT collector-emitter voltage to at most 1.5 V, at 2, 4 and 6 GHz at all three corners on the extracted netlist. Both benches take gain and phase from the fundamental of a transient run, because ngspice in batch mode drops the AC measures of a deck that also runs a transient. benches/splitter_band.sp steps through 2, 3, 4, 5 and 6 GHz in a control loop and prints the copy product (LO gain times RF gain times the cosine of their phase difference) at each. Its post step (benches/flatness.tcl) prints copy_flatness_db, which is 20 log10 of the largest over the smallest product, and a row holds it to at most 0.5 dB at every corner after extraction.
+
+The emitter zeros are sized from the collector pole of each copy. The pole counts the 50 fF bench load and the wiring that extraction adds to each collector, 5.3 fF on the LO copy and 13.5 fF on the RF copy (summed from the extracted splitter of the signoff runs of 2026-12-22, before and after the zeros were drawn). The RF zero sits at 0.77 of its pole, so that it also makes up the slower roll-off of the RF pair itself. The LO zero sits at 1.35 of its pole and takes the smallest cap_cmim that Magic draws (2 um square), because a larger one makes the LO copy lead the RF copy. Without the zeros the extracted splitter lost 1.96 dB of copy product from 2 to 6 GHz at typical (its gains in the sign-off run before this change).
+
+The 50 fF load is the mixer core's input plus an allowance of 10 fF for the coupling network. The mixer_core_input bench measures one side of the core's LO and RF bases at 4 GHz under a differential drive, and two rows keep each under 40 fF on the extracted core at all three corners.
 
 We also tried four instances in the LO pair, at a 0.8 mA tail so that each instance keeps its fT. The phase difference between the copies then grew to 23 degrees at typical and 6 GHz on the extracted netlist, against 8.7 degrees with two (signoff runs of 2026-12-22), so the LO pair keeps two.
 
@@ -67,7 +71,7 @@ The flow needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, KLayout 0.30 w
 
 ## Studies
 
-Two decks are run by hand and not by sign-off. `make wire-study` is the stand-in for the wire resistance that extraction leaves out (see Sign-off). `fog-gauge sim mixer_core_noise` prints the output noise of the mixer core through an ideal, noiseless two-pole 200 MHz filter, referred to a differential current, and shows that the filter of the plan passes more noise than gain recovery can take (see the design review).
+Two decks are run by hand and not by sign-off. `make wire-study` is the stand-in for the wire resistance that extraction leaves out (see Sign-off), and runs the mixer core, splitter and splitter band benches. `fog-gauge sim mixer_core_noise` prints the output noise of the mixer core through an ideal, noiseless two-pole 200 MHz filter, referred to a differential current, and shows that the filter of the plan passes more noise than gain recovery can take (see the design review).
 
 ## Layout
 
@@ -82,6 +86,8 @@ The layout is written in Magic Tcl and built by make into build/gds. The npn13G2
 | labels | every port and every net that a bench probes (quad_ep, quad_en, rf_ep, rf_en) |
 
 The splitter puts each pair in a row of its own, interdigitated ABAB with a dummy at each end and a closed p+ ring around it, and the two rows face each other across the input channel. The cell is mirror-symmetric about its centre line, where the two tracks of every differential net swap places (one bridges over on metal5, the other under on metal3), so both sides of a pair see the same wiring. Its loads are only 200 ohm and a single via adds about 9 ohm, so every via on the path of a load, a degeneration resistor or an emitter is an array of cuts. The labels are the ports and the emitter nets that the bench probes (lo_e1, lo_e2, rf_e1, rf_e2).
+
+Each emitter zero is a cap_cmim from Magic's generator, drawn over its degeneration resistor beyond the outer channel. The metal5 bottom plate takes the emitter from the resistor's near head through a metal4 jumper that lands in the plate's margin, never under the MIM. The metal6 top plates of a pair are joined and taken down to the tail bar on the centre line, so both sides of the pair are wired alike.
 
 The helpers that both cell scripts use (device checks, shapes, stubs, guard rings and the rppd placement) are in layout/common.tcl.
 

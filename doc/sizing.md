@@ -8,13 +8,15 @@ The mixer core and the active splitter are sized by the rules below, in the orde
 |---|---|---|---|---|
 | 1 | Unit current | I_unit where fT = 0.4 x fT_peak at slow_hot | fT_peak = 236 GHz at 2.37 mA | I_unit = 170.5 uA, fT = 94.6 GHz |
 | 3 | LO copy gain | G_LO = x_quad * 2 VT(cold) / A_max | x_quad = 0.15, VT at -40 C = 20.09 mV, A_max = 40 mV | G_LO = 0.1507 |
-| 4 | Lower-pair degeneration | R_E = F * G_RF * A_max / I_tail | F = 5.0, G_RF = 1.15, I_tail = 0.8 mA | V_lin = 230 mV, R_E = 287.5 ohm, rppd = w = 4.0 um, l = 4.16 um, 287.5 ohm |
+| 4 | Lower-pair degeneration | R_E = F * G_RF * A_max / I_tail | F = 5.0, G_RF = 1.1, I_tail = 0.8 mA | V_lin = 220 mV, R_E = 275.0 ohm, rppd = w = 4.0 um, l = 3.97 um, 275.2 ohm |
 | - | Mixer load | R_L = V_drop / (I_tail / 2) | V_drop = 250 mV | R_L = 625.0 ohm |
 | 2 | Core instance counts | k = ceil(I / I_unit), made even; quad: R_L (4.0 sigma_I + I_sig) <= V_swing, sigma_I = I_tail sigma_A / (2 sqrt k) | sigma_A = 0.1, I_sig = 12.0 uA, V_swing = 100 mV, I quad = 0.2 mA, I lower = 0.4 mA | k quad = 2, k lower = 4, sigma_I = 28.3 uA, swing used = 78.2 mV |
 | - | Splitter loads | R_C = 1 / (2 pi f_pole C_load) | f_pole = 16 GHz, C_load = 50 fF | R_C = 198.9 ohm, rppd = w = 2.0 um, l = 1.26 um, 198.3 ohm |
 | 2 | Splitter tails and instance counts | I_RF = 2 V_drop / R_C, k = ceil(I / I_unit), made even | V_drop = 100 mV, I_LO = 0.6 mA | I_RF = 1.005 mA, k LO = 2, k RF = 4 |
 | 3 | Splitter LO degeneration | R_S = R_C / G - r_e, r_e = VT / (I_tail / 2) at -40 C | G = 0.1507, r_e = 67.0 ohm | R_S = 1253.3 ohm, rppd = w = 1.0 um, l = 4.58 um, 1253.7 ohm |
-| 3 | Splitter RF degeneration | R_S = R_C / G - r_e, r_e = VT / (I_tail / 2) at 27 C | G = 1.1500, r_e = 51.5 ohm | R_S = 121.5 ohm, rppd = w = 4.0 um, l = 1.60 um, 121.3 ohm |
+| 3 | Splitter RF degeneration | R_S = R_C / G - r_e, r_e = VT / (I_tail / 2) at 27 C | G = 1.1000, r_e = 51.5 ohm | R_S = 129.4 ohm, rppd = w = 4.0 um, l = 1.72 um, 129.1 ohm |
+| 9 | Splitter LO emitter zero | f_p = 1 / (2 pi R_C (C_load + C_wire)), f_z = x f_p, C_E = 1 / (2 pi f_z R_S) | R_C = 198.3 ohm, C_wire = 5.3 fF, x = 1.35, R_S = 1253.7 ohm | f_p = 14.5 GHz, f_z = 19.6 GHz, C_E = 6.5 fF, cap_cmim = w = l = 2.03 um, 6.5 fF |
+| 9 | Splitter RF emitter zero | f_p = 1 / (2 pi R_C (C_load + C_wire)), f_z = x f_p, C_E = 1 / (2 pi f_z R_S) | R_C = 198.3 ohm, C_wire = 13.5 fF, x = 0.77, R_S = 129.1 ohm | f_p = 12.6 GHz, f_z = 9.7 GHz, C_E = 126.6 fF, cap_cmim = w = l = 9.14 um, 126.8 fF |
 | 1 | fT floor | fT(I / k) >= fT_floor for every device and every curve | fT_floor = 60 GHz | lowest = 64.6 GHz (quad, HBT wcs at 125.0 C) |
 
 ## Law of the core on the schematic
@@ -23,6 +25,6 @@ The mixer core bench (benches/mixer_core.sp) was run on the netlist above with i
 
 | Corner | Temperature (C) | law_deviation_pct | vce_max_v (V) |
 |---|---|---|---|
-| typical | 27 | 0.176 | 1.238 |
+| typical | 27 | 0.179 | 1.237 |
 | slow_hot | 125 | 0.121 | 1.059 |
-| fast_cold | -40 | 0.256 | 1.419 |
+| fast_cold | -40 | 0.258 | 1.418 |
