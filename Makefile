@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS := mixer_core splitter
+CELLS := mixer_core splitter bias
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all netlist sizes layout signoff test wire-study clean
@@ -16,7 +16,7 @@ layout: $(GDS)
 
 # The sizing is rebuilt from the sweep under build/size, and sign-off
 # compares it with the committed files. make sizes renews those.
-TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl spec/detector.toml signoff/detector.limits.toml
+TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl lib/bias.tcl spec/detector.toml signoff/detector.limits.toml
 netlist: build/size/netlist/mixer_core.spice
 
 build/size/char/npn13g2_ft.csv: $(TOOL) lib/ft.tcl

@@ -7,8 +7,9 @@ and in power-down, and on the CI budget. Before any design work the plan was
 read by three readers who had no part in it, and every fault they could show
 with a concrete case is listed below with its fix.
 
-So far the mixer core (mixer_core) and the active splitter (splitter)
-exist, sized by fog-gauge, each with testbenches of its own. The mixer
+So far the mixer core (mixer_core), the active splitter (splitter) and
+the bias generator (bias) exist, sized by fog-gauge, each with testbenches
+of its own. The mixer
 core bench prints vce_max_v and law_deviation_pct, and the splitter benches
 print the two copy gains, their phase difference, their product across the
 band and vce_max_v. Where a
@@ -59,9 +60,12 @@ the plan states them, with the part that will bring their test.
      - PMOS switches pull VCM and both base lines to VDD in power-down, and
        the emitters follow, which leaves about 0.5 V on the worst HBT. The
        plan now carries an EN-low column (the plan, section Level plan).
-     - The dc bench with EN low at every corner and an EN toggle run in the
-       crossings study. Both come with the bias generator and its
-       power-down switches, and the dc bench also needs the detector top.
+     - The bias generator has the switches. Its bench holds the power-down
+       current under 1 uA with EN low, and the startup bench lowers and
+       raises EN with the splitter and mixer core attached and holds every
+       HBT to 1.5 V at all three corners after extraction (1.387 V at
+       worst, sign-off run of 2026-12-22). The dc bench with EN low on the
+       whole detector comes with the top cell.
    * - 3
      - The kit's .spiceinit follows $PDK, which is sky130A on these
        machines. A deck with a single HBT then fails to load psp103.osdi
@@ -159,8 +163,14 @@ the plan states them, with the part that will bring their test.
        corner, and prints the final supply current (bound from both sides)
        and vce_max_v over the whole run. The base lines are sequenced to
        meet it.
-     - Not built. It comes with the bias generator, and stands in
-       signoff/pending as fog-gauge:case:startup_enable.
+     - benches/startup.sp on the bias generator, splitter and mixer core,
+       with a 1 us and a 100 us ramp at all three corners after extraction:
+       vce_max_v at most 1.5 V and the final supply current within 20 % of
+       typical. The lower line carries 1 pF against the quad line's
+       0.2 pF, so it never leads the quad line down, and its pull-up is
+       the stronger one. doc/crossings.md has the runs at slow, -40 C and
+       fast, 125 C at 2.97 V, where the reference starts but the current
+       leaves its window. The case stays listed for the whole detector.
    * - 11
      - The 200 MHz filter passes enough circuit noise to spoil gain
        recovery, and the transient benches carry no noise. The study deck

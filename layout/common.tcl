@@ -89,6 +89,12 @@ proc open_cell {name} {
     box 0 0 0 0
 }
 
+# a via area of two by two cuts, pad_half from the centre
+proc pad {layer x y} {
+    global pad_half
+    rect $layer [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+}
+
 # track extents, grown as stubs land
 set reach [dict create]
 proc land {track x} {
@@ -165,7 +171,8 @@ proc place_rppd {name w l x y direction} {
 
 # One cap_cmim from Magic's generator, centred on x and y. The cell's
 # outline is its metal5 bottom plate, 0.6 um wider than the MIM on every
-# side, and the metal6 over its top plate sits at the centre.
+# side, and the metal6 over its top plate sits at the centre. Returns the
+# outline as placed.
 proc place_cmim {name side x y} {
     box [snap $x] [snap $y] [snap $x] [snap $y]
     magic::gencell sg13g2::cap_cmim $name w $side l $side nx 1 ny 1
@@ -174,8 +181,9 @@ proc place_cmim {name side x y} {
     set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
     set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
     move to [snap [expr {$x - $width / 2.0}]] [snap [expr {$y - $height / 2.0}]]
+    set bounds [box values]
     select clear
-    return $width
+    return $bounds
 }
 
 # side in um of a square cap_cmim

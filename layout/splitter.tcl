@@ -154,12 +154,6 @@ proc emitter_stub {x y_from track} {
     land $track $x
 }
 
-# two by two cuts
-proc pad {layer x y} {
-    global pad_half
-    rect $layer [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]
-}
-
 # one row: dummy, A B A B ..., dummy
 proc place_row {group k} {
     global roles strip_y strip_x

@@ -39,7 +39,7 @@ test design-resistors {} {
     set sizes [sized]
     lassign [dict get $sizes mixer degeneration] width length
     list [format %.0f [size::rppd_ohms $kit $width $length]] [format %.0f [dict get $sizes mixer load]]
-} {275 625}
+} {184 417}
 
 test design-netlist-reads-back {} {
     set sizes [sized]
@@ -51,11 +51,11 @@ test design-netlist-reads-back {} {
 
 # rule 1: the fT floor, just past the lowest device and just under it
 test floor-just-met {} {
-    dict get [sized {hbt ft_floor_hz} 64e9] mixer quad
+    dict get [sized {hbt ft_floor_hz} 76e9] mixer quad
 } 2
 
 test floor-just-missed {} {
-    string match "rule 1: the quad runs at*under the floor of 65 GHz" [failure {sized {hbt ft_floor_hz} 65e9}]
+    string match "rule 1: the splitter RF pair runs at*under the floor of 77 GHz" [failure {sized {hbt ft_floor_hz} 77e9}]
 } 1
 
 test floor-at-unit-current {} {
@@ -77,9 +77,9 @@ test swing-just-met {} {
     dict get [sized {mixer output_swing_v} 0.0783] mixer quad
 } 2
 
-# four quad instances would run at 50 uA each, below the fT floor
+# four quad instances would run at 75 uA each, below the fT floor
 test swing-just-missed {} {
-    string match "rule 1: the quad runs at 50.0 uA an instance*" [failure {sized {mixer output_swing_v} 0.0781}]
+    string match "rule 1: the quad runs at 75.0 uA an instance*" [failure {sized {mixer output_swing_v} 0.0781}]
 } 1
 
 test swing-out-of-reach {} {

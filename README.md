@@ -6,9 +6,9 @@ The detector is built from an input termination, an active splitter (LO copy gai
 
 ## Status
 
-The mixer core and the active splitter are sized by fog-gauge and drawn so far. Their sizes and the equations behind them are in doc/sizing.md.
+The mixer core, the active splitter and the bias generator are sized by fog-gauge and drawn so far. Their sizes and the equations behind them are in doc/sizing.md.
 
-The mixer core (mixer_core) holds the Gilbert quad and the degenerated lower pair. Each quad device is made of two repeated npn13G2 instances (Nx = 1) and each lower-pair device of four, so that every instance runs at 100 uA. The two rppd degeneration resistors are about 290 ohm.
+The mixer core (mixer_core) holds the Gilbert quad and the degenerated lower pair. Its tail is 1.2 mA, the figure that the plan's noise estimate asks for. Each quad device is made of two repeated npn13G2 instances (Nx = 1) and each lower-pair device of four, so that every instance runs at 150 uA. The two rppd degeneration resistors are about 184 ohm and the bench loads 417 ohm, both scaled with the tail so that the law and the load drop stay where they were at 0.8 mA.
 
 | Port | Description |
 |---|---|
@@ -38,6 +38,23 @@ The emitter zeros are sized from the collector pole of each copy. The pole count
 The 50 fF load is the mixer core's input plus an allowance of 10 fF for the coupling network. The mixer_core_input bench measures one side of the core's LO and RF bases at 4 GHz under a differential drive, and two rows keep each under 40 fF on the extracted core at all three corners.
 
 We also tried four instances in the LO pair, at a 0.8 mA tail so that each instance keeps its fT. The phase difference between the copies then grew to 23 degrees at typical and 6 GHz on the extracted netlist, against 8.7 degrees with two (signoff runs of 2026-12-22), so the LO pair keeps two.
+
+The bias generator (bias) makes the three tail currents and the three bias lines, and puts the block to sleep when EN is low. Its reference is a beta multiplier of sg13_hv_nmos and sg13_hv_pmos (K = 4, 25 uA a branch) with an rppd resistor that fog-gauge finds by simulating the reference at typical. Four PMOS copies feed one NMOS diode, and every tail is built from repeated units of that diode's size (100 uA each): 6 units for the splitter's LO tail, 10 for its RF tail and 12 for the mixer. The unit width is one entry of the design table.
+
+| Port | Description |
+|---|---|
+| vdd, vss | supply |
+| en | enable, 3.3 V CMOS, low powers the cell down |
+| tail_lo, tail_rf, tail_mix | tail sinks for the splitter's LO and RF pairs and the mixer |
+| vcm | splitter base line, VDD - 0.5 V |
+| vquad | quad base line, VDD - 0.6 V |
+| vlower | lower-pair base line, 0.45 VDD |
+
+The lower line is a plain rppd divider. VCM and the quad line are dividers of VDD that a copy of the reference pulls down through their Thevenin resistance, because the reference's I R rises at slow_hot where VDD is lowest. fog-gauge chooses the divider's slope and the copy's drop so that the largest error over the three corners is as small as it can be (6.6 and 8.0 mV on the reference's own figures). The divider switches are wide, because their on-resistance adds to the bottom resistor.
+
+With EN low an inverter turns the reference, the tail gate and the divider switches off, and PMOS switches pull VCM and both base lines to VDD. The start-up device is fed from EN and driven by the lower line, so it conducts only while EN is high and the reference is still off, and it draws nothing in power-down. On both EN edges the lower line must move no faster than the quad line, so it carries 1 pF against the quad line's 0.2 pF and its stronger pull-up. VCM carries 2 pF, which keeps the reference's start-up overshoot off the splitter bases.
+
+Its testbench (benches/bias.sp) holds the tails at the voltages that the HBT blocks give them and leaves the lines unloaded. Its rows hold each tail within 25 % of its sized current (0.6, 1.0 and 1.2 mA), each line within 50 mV of the level plan and the power-down current under 1 uA, at all three corners on the extracted netlist. benches/startup.sp wires the bias generator, the splitter and the mixer core as the detector will, with the mixer loads, the input termination and the coupling network supplied by the bench. It ramps VDD from zero in 1 us and in 100 us with EN high, then lowers and raises EN. Its rows hold the largest HBT collector-emitter voltage over the whole run to 1.5 V and the final supply current within 20 % of its typical value. The runs at the two crossings that can stop a start-up are in doc/crossings.md.
 
 Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
 
@@ -89,7 +106,9 @@ The splitter puts each pair in a row of its own, interdigitated ABAB with a dumm
 
 Each emitter zero is a cap_cmim from Magic's generator, drawn over its degeneration resistor beyond the outer channel. The metal5 bottom plate takes the emitter from the resistor's near head through a metal4 jumper that lands in the plate's margin, never under the MIM. The metal6 top plates of a pair are joined and taken down to the tail bar on the centre line, so both sides of the pair are wired alike.
 
-The helpers that both cell scripts use (device checks, shapes, stubs, guard rings and the rppd placement) are in layout/common.tcl.
+The bias generator stacks three MOS rows and a resistor row, each between two routing channels. Every gate leaves on a metal2 stub to a metal3 track in the channel above its row, and every source and drain to a track in the channel below. Metal4 spines at the left edge join the tracks of one net across channels, and the vss and vdd tracks and spines are wide, because 2.8 mA of tail current runs along the tail row. The reference's M1 sits between the four M2 units, the PMOS mirror between its copies, and the tail units of the three kinds are spread evenly and mirrored about the diode, with a dummy at each end of every group. The NMOS rows sit in p+ rings and the PMOS row in an n-well with an n+ ring. The divider chains are serpentines of rppd segments of at most 40 um, and the line capacitors are a row of cap_cmim under them, the VCM one split in two because Magic draws none wider than 30 um.
+
+The helpers that the cell scripts use (device checks, shapes, stubs, guard rings and the rppd placement) are in layout/common.tcl.
 
 ## Faults
 
@@ -99,3 +118,4 @@ Each fault is a patch in tests/faults/ that the sign-off command applies to a co
 |---|---|
 | mixer_outputs_short.patch | lvs |
 | trimmed_track_spacing.patch | drc |
+| doubled_tail_width.patch | spec:startup_supply (rebuilt with fog-gauge size) |

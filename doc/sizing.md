@@ -2,22 +2,29 @@
 
 # Sizing
 
-The mixer core and the active splitter are sized by the rules below, in the order they are applied. Each row gives the equation, its inputs and the result. The unit current comes from the fT curves in char/npn13g2_ft.csv, and every other input from the design table (spec/detector.toml) and the corners of the specification.
+The mixer core, the active splitter and the bias generator are sized by the rules below, in the order they are applied. Each row gives the equation, its inputs and the result. The unit current comes from the fT curves in char/npn13g2_ft.csv, the reference resistor and the line fits from runs of the reference alone at every corner, and every other input from the design table (spec/detector.toml) and the corners of the specification.
 
 | Rule | Step | Equation | Inputs | Result |
 |---|---|---|---|---|
 | 1 | Unit current | I_unit where fT = 0.4 x fT_peak at slow_hot | fT_peak = 236 GHz at 2.37 mA | I_unit = 170.5 uA, fT = 94.6 GHz |
 | 3 | LO copy gain | G_LO = x_quad * 2 VT(cold) / A_max | x_quad = 0.15, VT at -40 C = 20.09 mV, A_max = 40 mV | G_LO = 0.1507 |
-| 4 | Lower-pair degeneration | R_E = F * G_RF * A_max / I_tail | F = 5.0, G_RF = 1.1, I_tail = 0.8 mA | V_lin = 220 mV, R_E = 275.0 ohm, rppd = w = 4.0 um, l = 3.97 um, 275.2 ohm |
-| - | Mixer load | R_L = V_drop / (I_tail / 2) | V_drop = 250 mV | R_L = 625.0 ohm |
-| 2 | Core instance counts | k = ceil(I / I_unit), made even; quad: R_L (4.0 sigma_I + I_sig) <= V_swing, sigma_I = I_tail sigma_A / (2 sqrt k) | sigma_A = 0.1, I_sig = 12.0 uA, V_swing = 100 mV, I quad = 0.2 mA, I lower = 0.4 mA | k quad = 2, k lower = 4, sigma_I = 28.3 uA, swing used = 78.2 mV |
+| 4 | Lower-pair degeneration | R_E = F * G_RF * A_max / I_tail | F = 5.0, G_RF = 1.1, I_tail = 1.2 mA | V_lin = 220 mV, R_E = 183.3 ohm, rppd = w = 4.0 um, l = 2.56 um, 183.7 ohm |
+| - | Mixer load | R_L = V_drop / (I_tail / 2) | V_drop = 250 mV | R_L = 416.7 ohm |
+| 2 | Core instance counts | k = ceil(I / I_unit), made even; quad: R_L (4.0 sigma_I + I_sig) <= V_swing, sigma_I = I_tail sigma_A / (2 sqrt k) | sigma_A = 0.1, I_sig = 18.0 uA, V_swing = 100 mV, I quad = 0.3 mA, I lower = 0.6 mA | k quad = 2, k lower = 4, sigma_I = 42.4 uA, swing used = 78.2 mV |
 | - | Splitter loads | R_C = 1 / (2 pi f_pole C_load) | f_pole = 16 GHz, C_load = 50 fF | R_C = 198.9 ohm, rppd = w = 2.0 um, l = 1.26 um, 198.3 ohm |
 | 2 | Splitter tails and instance counts | I_RF = 2 V_drop / R_C, k = ceil(I / I_unit), made even | V_drop = 100 mV, I_LO = 0.6 mA | I_RF = 1.005 mA, k LO = 2, k RF = 4 |
 | 3 | Splitter LO degeneration | R_S = R_C / G - r_e, r_e = VT / (I_tail / 2) at -40 C | G = 0.1507, r_e = 67.0 ohm | R_S = 1253.3 ohm, rppd = w = 1.0 um, l = 4.58 um, 1253.7 ohm |
 | 3 | Splitter RF degeneration | R_S = R_C / G - r_e, r_e = VT / (I_tail / 2) at 27 C | G = 1.1000, r_e = 51.5 ohm | R_S = 129.4 ohm, rppd = w = 4.0 um, l = 1.72 um, 129.1 ohm |
 | 9 | Splitter LO emitter zero | f_p = 1 / (2 pi R_C (C_load + C_wire)), f_z = x f_p, C_E = 1 / (2 pi f_z R_S) | R_C = 198.3 ohm, C_wire = 5.3 fF, x = 1.35, R_S = 1253.7 ohm | f_p = 14.5 GHz, f_z = 19.6 GHz, C_E = 6.5 fF, cap_cmim = w = l = 2.03 um, 6.5 fF |
 | 9 | Splitter RF emitter zero | f_p = 1 / (2 pi R_C (C_load + C_wire)), f_z = x f_p, C_E = 1 / (2 pi f_z R_S) | R_C = 198.3 ohm, C_wire = 13.5 fF, x = 0.77, R_S = 129.1 ohm | f_p = 12.6 GHz, f_z = 9.7 GHz, C_E = 126.6 fF, cap_cmim = w = l = 9.14 um, 126.8 fF |
-| 1 | fT floor | fT(I / k) >= fT_floor for every device and every curve | fT_floor = 60 GHz | lowest = 64.6 GHz (quad, HBT wcs at 125.0 C) |
+| 1 | fT floor | fT(I / k) >= fT_floor for every device and every curve | fT_floor = 60 GHz | lowest = 76.5 GHz (splitter RF pair, HBT wcs at 125.0 C) |
+| 7 | Tail sources | n = round(I_tail / I_unit) | I_unit = 100 uA, I_tail = lo 0.600 mA, rf 1.005 mA, mix 1.200 mA | n = lo 6, rf 10, mix 12 |
+| 7 | Reference | I = 2 (1 - 1/sqrt(K))^2 / (mu Cox (W/L) R^2), R found by simulation at typical | I_ref = 25 uA, K = 4 | R_ref = 8146 ohm, rppd = w = 1.0 um, l = 31.25 um, I_ref = 25.06 uA, diode feed = 4 PMOS copies |
+| 7 | Reference I R | r = (I R) / (I R at typical) |  | r typical = 1.000, r slow_hot = 1.286, r fast_cold = 0.878 |
+| 7 | VCM line | V = a VDD - D r, worst error over the corners smallest; R_th = D / I_ref, R1 = R_th / a, R2 = R_th / (1 - a) | target = VDD - 0.5 V | a = 0.8996, D = 162.2 mV, worst error = 6.6 mV, R1 = 7210 ohm, R2 = 64624 ohm |
+| 7 | Quad line | V = a VDD - D r, worst error over the corners smallest; R_th = D / I_ref, R1 = R_th / a, R2 = R_th / (1 - a) | target = VDD - 0.6 V | a = 0.8796, D = 194.6 mV, worst error = 8.0 mV, R1 = 8849 ohm, R2 = 64624 ohm |
+| 7 | Lower line | V = f VDD, R1 = R_th / f, R2 = R_th / (1 - f) | f = 0.45, R_th = 10000 ohm | R1 = 22222 ohm, R2 = 18182 ohm |
+| 7 | Line capacitors | tau = R_th C, lower line slower than quad line | C_vcm = 2 pF, C_quad = 0.2 pF, C_lower = 1 pF | cap_cmim = vcm 2 x 25.77 um, quad 1 x 11.49 um, lower 1 x 25.77 um |
 
 ## Law of the core on the schematic
 
@@ -25,6 +32,6 @@ The mixer core bench (benches/mixer_core.sp) was run on the netlist above with i
 
 | Corner | Temperature (C) | law_deviation_pct | vce_max_v (V) |
 |---|---|---|---|
-| typical | 27 | 0.179 | 1.237 |
-| slow_hot | 125 | 0.121 | 1.059 |
-| fast_cold | -40 | 0.258 | 1.418 |
+| typical | 27 | 0.072 | 1.237 |
+| slow_hot | 125 | 0.076 | 1.076 |
+| fast_cold | -40 | 0.136 | 1.418 |
