@@ -403,7 +403,7 @@ proc mos_row {row entries} {
     # tap ring, tied to the rail on the side channel
     set left [expr {[tcl::mathfunc::min {*}$low_x] - $ring_gap - $ring_width}]
     set right [expr {[tcl::mathfunc::max {*}$high_x] + $ring_gap + $ring_width}]
-    set ring_top [expr {[dict get $row_tops $row] - 0.0}]
+    set ring_top [dict get $row_tops $row]
     set ring_bottom [dict get $row_bottoms $row]
     if {$row eq "pmos"} {
         rect nwell [expr {$left - 0.5}] [expr {$ring_bottom - 0.5}] [expr {$right + 0.5}] [expr {$ring_top + 0.5}]
@@ -442,7 +442,6 @@ foreach entry $resistor_entries {
     foreach side {top bottom} head_y [list $top_head $bottom_head] {
         set net [dict get $entry $side]
         set channel [expr {$side eq "top" ? "resistor_top" : "resistor_bottom"}]
-        set half [expr {$width / 2.0 - 0.12}]
         if {[inner $net]} {
             dict lappend heads $net [list $x $head_y]
         } else {

@@ -150,7 +150,7 @@ test mos-missing {} {
 # the netlist reads back with every device the layout places
 test netlist-reads-back {} {
     set path [file join $root build test-bias bias.spice]
-    project::write $path [bias::netlist [biased] 1.0 test]
+    project::write $path [bias::netlist [biased] test]
     set cell [netlist::read_subckt $path bias]
     set models {}
     foreach instance [dict get $cell instances] {
