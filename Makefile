@@ -4,10 +4,10 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS := mixer_core splitter bias
+CELLS := mixer_core splitter bias filter buffer
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist sizes layout signoff test wire-study clean
+.PHONY: all netlist sizes layout signoff test wire-study mc clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -16,7 +16,7 @@ layout: $(GDS)
 
 # The sizing is rebuilt from the sweep under build/size, and sign-off
 # compares it with the committed files. make sizes renews those.
-TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl lib/bias.tcl spec/detector.toml signoff/detector.limits.toml
+TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl lib/bias.tcl lib/filter.tcl lib/buffer.tcl lib/mc.tcl spec/detector.toml signoff/detector.limits.toml
 netlist: build/size/netlist/mixer_core.spice
 
 build/size/char/npn13g2_ft.csv: $(TOOL) lib/ft.tcl
@@ -48,6 +48,19 @@ test:
 
 wire-study:
 	tclsh benches/wire_resistance.tcl
+
+# More mismatch samples of the chain bench than sign-off runs, with a fixed
+# seed. They run on the schematic, where a run takes a quarter of the CPU
+# time of the extracted one. The summary is committed and goes into
+# doc/sizing.md.
+MC_SAMPLES ?= 200
+MC_SEED ?= 1
+# A sample that fails to simulate stops signoff sim with an error, and the
+# summary lists it as a miss, so make goes on to write the summary.
+mc: netlist
+	-signoff sim signoff/detector.toml chain --schematic --samples $(MC_SAMPLES) --seed $(MC_SEED) --out build/mc
+	bin/fog-gauge mc build/mc $(MC_SEED) > char/chain_mc.md
+	bin/fog-gauge size
 
 clean:
 	rm -rf build

@@ -12,7 +12,8 @@ start-up and EN edges: bias generator, splitter and mixer core from a cold suppl
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 ven en 0 pwl(0 0 {ramp} {vdd} {t_fall} {vdd} {t_fall+10n} 0 {t_rise} 0 {t_rise+10n} {vdd})
 
-xbias vdd 0 en tail_lo tail_rf tail_mix vcm vquad vlower bias
+xbias vdd 0 en tail_lo tail_rf tail_mix tail_buf vcm vquad vlower bias
+vtail_buf vdd tail_buf 0
 rtermp inp vcm 50
 rtermn inn vcm 50
 xsplitter inp inn lop lon rfp rfn tail_lo tail_rf vdd 0 splitter

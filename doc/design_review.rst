@@ -7,9 +7,10 @@ and in power-down, and on the CI budget. Before any design work the plan was
 read by three readers who had no part in it, and every fault they could show
 with a concrete case is listed below with its fix.
 
-So far the mixer core (mixer_core), the active splitter (splitter) and
-the bias generator (bias) exist, sized by fog-gauge, each with testbenches
-of its own. The mixer
+So far the mixer core (mixer_core), the active splitter (splitter), the
+bias generator (bias), the filter (filter) and the output buffer (buffer)
+exist, sized by fog-gauge, each with testbenches of its own, and the chain
+bench (benches/chain.sp) runs them wired together. The mixer
 core bench prints vce_max_v and law_deviation_pct, and the splitter benches
 print the two copy gains, their phase difference, their product across the
 band and vce_max_v. Where a
@@ -21,8 +22,9 @@ in which nothing was simulated. Each was worked through again here, by the
 shortest simulation where one could show it, and holds as the row states.
 Rows 14 and 15 come from the review of the first two extracted cells, and
 rows 16 to 20 from one more reading of the plan after it took in rows 10 to
-15. Of these, only row 15 has been worked here so far. The others stand as
-the plan states them, with the part that will bring their test.
+15. Row 15 was worked here with the splitter, and rows 14, 17, 18 and 19
+with the filter, the buffer and the chain bench. The others stand as the plan states them, with
+the part that will bring their test.
 
 .. list-table::
    :header-rows: 1
@@ -223,9 +225,12 @@ the plan states them, with the part that will bring their test.
        successive-approximation search at zero amplitude, places the zero
        reading at -0.45 +- 0.05 V. The buffer gain is set at slow_hot,
        where the conversion is lowest.
-     - Not built. recover.span_v and recover_mc.span_v (at least 0.3 V) and
-       the zero-reading row come with the filter, the buffer and the trim
-       DAC.
+     - chain.zero_v within -0.45 +- 0.05 V and chain.span_v at least 0.3 V
+       at the three corners after extraction and in 40 mismatch samples at
+       typical. On the schematic the chain's offset at the buffer input has
+       a sigma of 17.0 mV over 40 samples, more than the 12.2 mV of the
+       eight core samples. recover.span_v and recover_mc.span_v come with
+       the recover benches.
    * - 15
      - The extracted splitter at typical has an LO copy gain of 0.154 at
        2 GHz and 0.142 at 6 GHz, and an RF copy gain of 1.073 and 0.928.
@@ -270,8 +275,11 @@ the plan states them, with the part that will bring their test.
      - A sign and seven bits, a -0.45 +- 0.05 V window, and a monotonic DAC
        with thermometer upper bits where a binary MSB would break the
        window.
-     - Not built. The zero-reading and span rows over 40 samples come with
-       the trim DAC.
+     - The chain bench's zero-reading and span rows over 40 samples. The
+       range covers about 4.2 sigma of the chain offset, not 4.5, because a
+       step wider than 90 mV would break the window (listed as
+       fog-gauge:case:trim_range). The thermometer decoding of TRIM<6:4> is
+       checked by a unit test over all eight codes.
    * - 18
      - The quad's conversion goes with 1/VT and varies 1.71 times from
        slow_hot to fast_cold. A gain that gives 0.6 V at slow_hot puts 2 A2
@@ -281,8 +289,14 @@ the plan states them, with the part that will bring their test.
      - The span of at least 0.3 V is set at slow_hot, recover prints span_v
        and max_output_v at every corner, and one buffer stage has a gain
        that rises with absolute temperature.
-     - Not built. recover.span_v, recover.max_output_v and
-       recover_mc.span_v come with the buffer and the recover bench.
+     - With the rppd loads of the filter the chain's conversion varies 2.2
+       times from slow_hot to fast_cold. Stage 2 of the buffer has
+       weak-inversion diode loads and a resistor tail, and its gain rises
+       by 1.24 times from typical to slow_hot, which leaves the whole buffer
+       1.1 times higher at slow_hot. chain.span_v (at least 0.3 V) and
+       chain.max_output_v (at most 0.5 V) hold at all three corners after
+       extraction. recover.span_v and recover.max_output_v come with the
+       recover bench.
    * - 19
      - A follower of about 400 ohm that drives 32 kohm and 4 pF reads 1.24 %
        of an unsettled step low. 13 ns into the short 2 A2 step about 90 %
@@ -293,9 +307,13 @@ the plan states them, with the part that will bring their test.
        error stays under 0.05 % of a step. The short and long readings are
        taken at the same node, ahead of the output pole, and
        output_agreement_pct compares that node with the outputs.
-     - Not built. recover.short_step_error_pct and
-       recover.output_agreement_pct (at most 0.1 %) come with the buffer
-       and the recover bench.
+     - Each output follower is a flipped voltage follower with a level
+       shift, and the output pole uses 127 kohm with 0.25 pF and the ADC's
+       1 pF, so its resistor is large against the follower. The output
+       impedance is 13, 42 and 15 ohm at typical, slow_hot and fast_cold
+       (schematic), so the pole's charging current moves the reading by
+       0.01 to 0.03 % of a step. recover.short_step_error_pct and
+       recover.output_agreement_pct come with the recover bench.
    * - 20
      - A 2.72 us long step in every recover run is 12.3 times the simulated
        time at every frequency and corner, about 74 CPU minutes for recover

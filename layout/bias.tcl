@@ -13,20 +13,7 @@ source [file join $root lib netlist.tcl]
 source [file join $root layout common.tcl]
 
 set gds_path $env(FOG_GDS)
-set cell [netlist::read_subckt $env(FOG_NETLIST) bias]
-set ports [dict get $cell ports]
-set instances [dict create]
-foreach instance [dict get $cell instances] {
-    dict set instances [dict get $instance name] $instance
-}
-
-proc instance {name} {
-    global instances
-    if {![dict exists $instances $name]} {
-        error "bias layout: the netlist has no $name"
-    }
-    return [dict get $instances $name]
-}
+read_cell bias
 
 proc names {pattern} {
     global instances
@@ -67,8 +54,8 @@ set ring_gap 1.2
 set channel_margin 0.6
 set spine_pitch 0.8
 
-# The supply rails carry the 2.8 mA of the tail units along the row, so their
-# tracks and spines are wide: 0.4 um of metal3 over the 70 um row would lift
+# The supply rails carry the 3.0 mA of the tail units along the row, so their
+# tracks and spines are wide: 0.4 um of metal3 over the 75 um row would lift
 # the sources of the far units by tens of millivolts.
 set wide_tracks {vss 3.0 vdd 1.2}
 set wide_spines {vss 4.0 vdd 2.0}
@@ -85,28 +72,18 @@ set resistor_pitch 3.0
 # Rows. The reference pair is in common centroid with M1 between the M2
 # units, the PMOS mirror likewise, and each group ends in dummies. The tail
 # units are spread evenly by kind and mirrored about the diode.
-proc interleave {counts} {
-    set slots {}
-    foreach {kind count} $counts {
-        for {set index 0} {$index < $count} {incr index} {
-            lappend slots [list [expr {($index + 0.5) / $count}] $kind $index]
-        }
-    }
-    return [lmap slot [lsort -real -index 0 $slots] {lindex $slot 1}]
-}
-
 set tail_kinds {}
-foreach kind {lo rf mix} {
+foreach kind {lo rf mix buf} {
     set units [names xt${kind}_*]
     if {[llength $units] % 2} {
         error "bias layout: the $kind tail needs an even number of units, got [llength $units]"
     }
     dict set tail_kinds $kind $units
 }
-set half [interleave [concat {*}[lmap kind {lo rf mix} {list $kind [expr {[llength [dict get $tail_kinds $kind]] / 2}]}]]]
+set half [interleave [concat {*}[lmap kind {lo rf mix buf} {list $kind [expr {[llength [dict get $tail_kinds $kind]] / 2}]}]]]
 set left {}
 set right {}
-set taken [dict create lo 0 rf 0 mix 0]
+set taken [dict create lo 0 rf 0 mix 0 buf 0]
 foreach kind $half {
     set units [dict get $tail_kinds $kind]
     set index [dict get $taken $kind]
@@ -225,9 +202,9 @@ foreach entry $resistor_entries {
     }
 }
 proc inner {net} {
-    global head_count cell
+    global head_count ports
     return [expr {[dict exists $head_count $net] && [dict get $head_count $net] == 2
-        && [string match r*_* $net] && $net ni [dict get $cell ports]}]
+        && [string match r*_* $net] && $net ni $ports}]
 }
 
 # capacitors, top plate on the line
@@ -353,16 +330,6 @@ foreach part $order {
 
 open_cell bias
 
-# metal2 stub from a terminal to its track in a channel, with the via2
-# there
-proc channel_stub {channel net x y_from} {
-    global tracks stub_half
-    set y_to [dict get $tracks $channel.$net]
-    rect m2 [expr {$x - $stub_half}] $y_from [expr {$x + $stub_half}] $y_to
-    cut via2 $x $y_to
-    land $channel.$net $x
-}
-
 # one MOS row: devices hang from a common top, gates go up, sources and
 # drains down, and a tap ring closes around the row
 proc mos_row {row entries} {
@@ -417,13 +384,6 @@ proc mos_row {row entries} {
     cut via1 $tie_x [expr {$ring_bottom + $ring_width / 2.0}]
     channel_stub ${row}_side $rail $tie_x [expr {$ring_bottom + $ring_width / 2.0}]
     return [list $left $right]
-}
-
-proc tap_ring {diffusion contact x1 y1 x2 y2} {
-    global ring_width
-    frame $x1 $y1 $x2 $y2 $ring_width $diffusion
-    frame [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}] 0.3 $contact
-    frame [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}] 0.46 m1
 }
 
 set extents {}

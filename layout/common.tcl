@@ -200,3 +200,52 @@ proc cell_devices {name} {
     global env
     return [netlist::devices [netlist::read_subckt $env(FOG_NETLIST) $name]]
 }
+
+# metal2 stub from a terminal to its track in a channel, with the via2
+# there
+proc channel_stub {channel net x y_from} {
+    global tracks stub_half
+    set y_to [dict get $tracks $channel.$net]
+    rect m2 [expr {$x - $stub_half}] $y_from [expr {$x + $stub_half}] $y_to
+    cut via2 $x $y_to
+    land $channel.$net $x
+}
+
+# kinds spread evenly along a row, item i of n at (i + 0.5) / n
+proc interleave {counts} {
+    set slots {}
+    foreach {kind count} $counts {
+        for {set index 0} {$index < $count} {incr index} {
+            lappend slots [list [expr {($index + 0.5) / $count}] $kind $index]
+        }
+    }
+    return [lmap slot [lsort -real -index 0 $slots] {lindex $slot 1}]
+}
+
+# closed tap ring with its contacts and metal1
+proc tap_ring {diffusion contact x1 y1 x2 y2} {
+    global ring_width
+    frame $x1 $y1 $x2 $y2 $ring_width $diffusion
+    frame [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}] 0.3 $contact
+    frame [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}] 0.46 m1
+}
+
+# the cell's ports and instances by name, from the netlist that make names
+proc read_cell {name} {
+    global env cell_name ports instances
+    set cell_name $name
+    set cell [netlist::read_subckt $env(FOG_NETLIST) $name]
+    set ports [dict get $cell ports]
+    set instances [dict create]
+    foreach instance [dict get $cell instances] {
+        dict set instances [dict get $instance name] $instance
+    }
+}
+
+proc instance {name} {
+    global cell_name instances
+    if {![dict exists $instances $name]} {
+        error "$cell_name layout: the netlist has no $name"
+    }
+    return [dict get $instances $name]
+}

@@ -402,6 +402,7 @@ proc size::bench_params {sizes spec generator} {
     lappend lines [format ".param splitter_lo_itail=%.6g splitter_rf_itail=%.6g splitter_cload=%.6g" \
         [dict get $sizes splitter lo_tail] [dict get $sizes splitter rf_tail] [dict get $spec splitter load_f]]
     lappend lines [format ".param alow=%.6g ahigh=%.6g" [dict get $spec signal law_low_v] [dict get $spec signal law_high_v]]
+    lappend lines [format ".param a1=%.6g a2=%.6g adc_load=%.6g" [dict get $spec signal a1_v] [dict get $spec signal a2_v] [dict get $spec adc load_f]]
     return [join $lines \n]\n
 }
 

@@ -102,10 +102,11 @@ test segments-two {} {
 } 2
 
 # tail units: the LO tail of 0.6 mA takes four units of 164 uA (9 % high),
-# but four of 166 uA are 11 % high
+# but four of 166 uA are 11 % high. The buffer's tail is set to 0.6 mA here
+# too, so that it takes four units as well.
 test tails-just-met {} {
-    dict get [biased {bias tail_unit_a} 0.164e-3] tails
-} {lo 4 rf 6 mix 7}
+    dict get [biased {bias tail_unit_a} 0.164e-3 {buffer buffer_tail_a} 0.6e-3] tails
+} {lo 4 rf 6 mix 7 buf 4}
 
 test tails-just-missed {} {
     failure {biased {bias tail_unit_a} 0.166e-3}
@@ -120,7 +121,7 @@ test reference-out-of-reach {} {
 test design-committed {} {
     set bias [biased]
     list [dict get $bias tails] [dict get $bias copies] [dict get $bias vcm_cap] [dict get $bias lower_cap]
-} {{lo 6 rf 10 mix 12} 4 {2 25.77} {1 25.77}}
+} {{lo 6 rf 10 mix 12 buf 2} 4 {2 25.77} {1 25.77}}
 
 # a capacitor just under the generator's 30 um stays whole, just over it
 # splits
@@ -157,7 +158,7 @@ test netlist-reads-back {} {
         dict incr models [dict get $instance model]
     }
     list [dict get $cell ports] [lsort -stride 2 $models]
-} {{vdd vss en tail_lo tail_rf tail_mix vcm vquad vlower} {cap_cmim 4 rppd 22 sg13_hv_nmos 43 sg13_hv_pmos 11}}
+} {{vdd vss en tail_lo tail_rf tail_mix tail_buf vcm vquad vlower} {cap_cmim 4 rppd 22 sg13_hv_nmos 45 sg13_hv_pmos 11}}
 
 # The bias bench on the ideal stand-in: tail currents come out positive in
 # mA, line errors signed in mV, and 3.3 Mohm draws 1 uA at 3.3 V.

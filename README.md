@@ -6,7 +6,7 @@ The detector is built from an input termination, an active splitter (LO copy gai
 
 ## Status
 
-The mixer core, the active splitter and the bias generator are sized by fog-gauge and drawn so far. Their sizes and the equations behind them are in doc/sizing.md.
+The mixer core, the active splitter, the bias generator, the filter and the output buffer are sized by fog-gauge and drawn so far. Their sizes and the equations behind them are in doc/sizing.md.
 
 The mixer core (mixer_core) holds the Gilbert quad and the degenerated lower pair. Its tail is 1.2 mA, the figure that the plan's noise estimate asks for. Each quad device is made of two repeated npn13G2 instances (Nx = 1) and each lower-pair device of four, so that every instance runs at 150 uA. The two rppd degeneration resistors are about 184 ohm and the bench loads 417 ohm, both scaled with the tail so that the law and the load drop stay where they were at 0.8 mA.
 
@@ -39,13 +39,13 @@ The 50 fF load is the mixer core's input plus an allowance of 10 fF for the coup
 
 We also tried four instances in the LO pair, at a 0.8 mA tail so that each instance keeps its fT. The phase difference between the copies then grew to 23 degrees at typical and 6 GHz on the extracted netlist, against 8.7 degrees with two (signoff runs of 2026-12-22), so the LO pair keeps two.
 
-The bias generator (bias) makes the three tail currents and the three bias lines, and puts the block to sleep when EN is low. Its reference is a beta multiplier of sg13_hv_nmos and sg13_hv_pmos (K = 4, 25 uA a branch) with an rppd resistor that fog-gauge finds by simulating the reference at typical. Four PMOS copies feed one NMOS diode, and every tail is built from repeated units of that diode's size (100 uA each): 6 units for the splitter's LO tail, 10 for its RF tail and 12 for the mixer. The unit width is one entry of the design table.
+The bias generator (bias) makes the three tail currents and the three bias lines, and puts the block to sleep when EN is low. Its reference is a beta multiplier of sg13_hv_nmos and sg13_hv_pmos (K = 4, 25 uA a branch) with an rppd resistor that fog-gauge finds by simulating the reference at typical. Four PMOS copies feed one NMOS diode, and every tail is built from repeated units of that diode's size (100 uA each): 6 units for the splitter's LO tail, 10 for its RF tail, 12 for the mixer and 2 for the buffer. The unit width is one entry of the design table.
 
 | Port | Description |
 |---|---|
 | vdd, vss | supply |
 | en | enable, 3.3 V CMOS, low powers the cell down |
-| tail_lo, tail_rf, tail_mix | tail sinks for the splitter's LO and RF pairs and the mixer |
+| tail_lo, tail_rf, tail_mix, tail_buf | tail sinks for the splitter's LO and RF pairs, the mixer and the buffer's bias |
 | vcm | splitter base line, VDD - 0.5 V |
 | vquad | quad base line, VDD - 0.6 V |
 | vlower | lower-pair base line, 0.45 VDD |
@@ -55,6 +55,32 @@ The lower line is a plain rppd divider. VCM and the quad line are dividers of VD
 With EN low an inverter turns the reference, the tail gate and the divider switches off, and PMOS switches pull VCM and both base lines to VDD. The start-up device is fed from EN and driven by the lower line, so it conducts only while EN is high and the reference is still off, and it draws nothing in power-down. On both EN edges the lower line must move no faster than the quad line, so it carries 1 pF against the quad line's 0.2 pF and its stronger pull-up. VCM carries 2 pF, which keeps the reference's start-up overshoot off the splitter bases.
 
 Its testbench (benches/bias.sp) holds the tails at the voltages that the HBT blocks give them and leaves the lines unloaded. Its rows hold each tail within 25 % of its sized current (0.6, 1.0 and 1.2 mA), each line within 50 mV of the level plan and the power-down current under 1 uA, at all three corners on the extracted netlist. benches/startup.sp wires the bias generator, the splitter and the mixer core as the detector will, with the mixer loads, the input termination and the coupling network supplied by the bench. It ramps VDD from zero in 1 us and in 100 us with EN high, then lowers and raises EN. Its rows hold the largest HBT collector-emitter voltage over the whole run to 1.5 V and the final supply current within 20 % of its typical value. The runs at the two crossings that can stop a start-up are in doc/crossings.md.
+
+The filter (filter) turns the mixer's collector currents into voltages and removes the 2f ripple. Its first section is the mixer load itself, an rppd from VDD to each mixer output with a cap_cmim to VSS, so the load and the first pole share one resistor. The second section is an rppd of four times the load's resistance and a cap_cmim. Both sections have a time constant of 0.8 ns (200 MHz), and because the second loads the first, the poles split to 122 and 328 MHz. The 2f ripple at 4 GHz is then 52 dB down.
+
+| Port | Description |
+|---|---|
+| vdd, vss | supply of the loads, caps |
+| inp, inn | mixer outputs, loaded by the mixer load |
+| outp, outn | filtered outputs to the buffer |
+
+The output buffer (buffer) takes the filtered mixer output, a few millivolts on a common mode of VDD - 0.25 V, to the ADC's range. It inverts, because the mixer's DC output falls as the signal grows, so a larger signal gives a larger reading. Stage 1 is a degenerated NMOS pair whose loads also take the trim current. Stage 2 has weak-inversion PMOS diodes as loads and an rppd tail, so its gain goes as V_T over the tail's drop and rises with temperature against the quad's 1 / V_T. Stage 3 is a plain NMOS pair. Stage 4 is a linear transconductor: two flipped voltage followers hold stage 3's outputs across one rppd, and NMOS mirrors copy that current into rppd loads, so its gain is a resistor ratio. Each side ends in a flipped voltage follower with a level shift, which drives the output pole (127 kohm of rppd and a 0.25 pF cap_cmim, with the ADC's 1 pF about 1 MHz). The stage currents come from a 200 uA unit of the bias generator (port tail_buf), whose I R rises nearly as T, so the weak-inversion stages keep their gain over temperature.
+
+| Port | Description |
+|---|---|
+| vdd, vss | supply |
+| en | enable, low powers the cell down and pulls every output to VSS |
+| tail_buf | bias current sink from the bias generator, 200 uA |
+| inp, inn | filter outputs |
+| drvp, drvn | follower outputs, ahead of the output poles, where the step benches read |
+| outp, outn | outputs to the ADC |
+| trim0 to trim7 | TRIM<7:0>, 3.3 V CMOS |
+
+The offset trim DAC sinks a current from one load of stage 1. TRIM<7> chooses the side (high lowers the reading) and TRIM<6:0> the number of unit currents: TRIM<3:0> switch binary groups of 1, 2, 4 and 8 units, and TRIM<6:4> switch seven segments of 16 units each through NMOS switch networks, so that the upper bits count as a thermometer. Every unit is the same sg13_hv_nmos (1 um by 10 um), mirrored from a reference of (VDD - V_SG - V_GS) / R. A unit moves the reading by about 90 mV at all three corners.
+
+The trim search (benches/trim_search.inc) is an ngspice control script that a bench includes before its own .control block. It finds the code by successive approximation on operating points at zero amplitude, setting the trim sources with alter, so the run keeps its mismatch sample. The sign comes first, then the seven magnitude bits, and a last comparison with the next code up keeps whichever reading is nearer -0.45 V. It prints trim_code and zero_v, and prints zero_v as failed when the search ends at the end of the range. Its tests run it on an ideal buffer with offsets just inside and outside the range on both signs and on a code boundary.
+
+benches/chain.sp wires the bias generator, the splitter, the mixer core, the filter and the buffer as the detector will, with the input termination and the coupling network supplied by the bench and the ADC's 1 pF on the outputs. After the trim search it steps the input through zero, 0.5 A1, 0.5 A2 and 2 A2 at 4 GHz. It prints zero_v, span_v (the 2 A2 reading less the zero reading, both read at drvp and drvn), max_output_v (the largest differential reading at the drivers and the outputs over the run) and vce_max_v. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V, the largest reading to 0.5 V and the collector-emitter voltage to 1.5 V, at the three corners after extraction and in 40 mismatch samples at typical. `make mc` runs the same bench on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a row (`fog-gauge mc`) to char/chain_mc.md, which doc/sizing.md takes in. Its run of 2026-12-22 found an offset sigma of 18.2 mV at the buffer input, signed trim steps with a sigma of 33.3, so the range covers 3.8 sigma rather than the 4.5 of rule 8, and one sample whose operating point did not converge (both open in signoff/pending).
 
 Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
 
@@ -68,6 +94,7 @@ fog-gauge sweeps fT of one npn13G2 emitter at every HBT corner and temperature o
 | `fog-gauge size [CURVES] [FOLDER]` | sizing, netlists, bench values and doc/sizing.md |
 | `fog-gauge sim BENCH [CORNER]` | runs benches/BENCH.sp on the schematic and prints its figures |
 | `fog-gauge devices NETLIST CELL` | lists the devices of a cell, repeated instances grouped |
+| `fog-gauge mc FOLDER SEED` | summarises the chain bench's mismatch samples in a signoff sim folder |
 
 Every ngspice run gets a folder of its own under build/, with its own .spiceinit that names the kit's OSDI files in full, and runs single-threaded with PDK=ihp-sg13g2. The runs of one command share the cores. `make sizes` renews the committed curves, netlists, bench values and report. `make` rebuilds them under build/size, and sign-off checks that they equal the committed ones.
 
@@ -81,6 +108,7 @@ Magic extracts no resistance in the wires to an npn13G2, so the extracted mixer 
 
     make          # sizes from the sweep, builds the layouts and runs signoff run signoff/detector.toml
     make test     # unit tests, ending with "N passed, N failed"
+    make mc       # the chain bench over 200 mismatch samples (MC_SAMPLES, MC_SEED), summary in char/chain_mc.md and doc/sizing.md
 
 `bin/fog-gauge --help` lists the tool's commands.
 
@@ -107,6 +135,10 @@ The splitter puts each pair in a row of its own, interdigitated ABAB with a dumm
 Each emitter zero is a cap_cmim from Magic's generator, drawn over its degeneration resistor beyond the outer channel. The metal5 bottom plate takes the emitter from the resistor's near head through a metal4 jumper that lands in the plate's margin, never under the MIM. The metal6 top plates of a pair are joined and taken down to the tail bar on the centre line, so both sides of the pair are wired alike.
 
 The bias generator stacks three MOS rows and a resistor row, each between two routing channels. Every gate leaves on a metal2 stub to a metal3 track in the channel above its row, and every source and drain to a track in the channel below. Metal4 spines at the left edge join the tracks of one net across channels, and the vss and vdd tracks and spines are wide, because 2.8 mA of tail current runs along the tail row. The reference's M1 sits between the four M2 units, the PMOS mirror between its copies, and the tail units of the three kinds are spread evenly and mirrored about the diode, with a dummy at each end of every group. The NMOS rows sit in p+ rings and the PMOS row in an n-well with an n+ ring. The divider chains are serpentines of rppd segments of at most 40 um, and the line capacitors are a row of cap_cmim under them, the VCM one split in two because Magic draws none wider than 30 um.
+
+The filter is mirror-symmetric about its centre line. Its four rppd resistors sit in one p+ ring, each load standing on its series resistor with the two load heads meeting on a vdd bar across the centre, and each side's caps form a column beyond a routing channel.
+
+The buffer stacks a PMOS row, four NMOS rows for the signal path, a resistor row, the output and compensation caps, the trim switches and the trim array. The p and n halves of the signal path are mirror images about the centre line, and the devices that both sides share (bias, tails, the stage 2 tail, R_x and the trim reference) sit on it. The 127 trim units form one array of eight rows of 16 with each group spread through it and a dummy at both ends of every row. The script finds the p and n twins by name and places what the netlist holds, so a change of sizing needs a rebuild but no edit.
 
 The helpers that the cell scripts use (device checks, shapes, stubs, guard rings and the rppd placement) are in layout/common.tcl.
 

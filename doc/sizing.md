@@ -18,13 +18,18 @@ The mixer core, the active splitter and the bias generator are sized by the rule
 | 9 | Splitter LO emitter zero | f_p = 1 / (2 pi R_C (C_load + C_wire)), f_z = x f_p, C_E = 1 / (2 pi f_z R_S) | R_C = 198.3 ohm, C_wire = 5.3 fF, x = 1.35, R_S = 1253.7 ohm | f_p = 14.5 GHz, f_z = 19.6 GHz, C_E = 6.5 fF, cap_cmim = w = l = 2.03 um, 6.5 fF |
 | 9 | Splitter RF emitter zero | f_p = 1 / (2 pi R_C (C_load + C_wire)), f_z = x f_p, C_E = 1 / (2 pi f_z R_S) | R_C = 198.3 ohm, C_wire = 13.5 fF, x = 0.77, R_S = 129.1 ohm | f_p = 12.6 GHz, f_z = 9.7 GHz, C_E = 126.6 fF, cap_cmim = w = l = 9.14 um, 126.8 fF |
 | 1 | fT floor | fT(I / k) >= fT_floor for every device and every curve | fT_floor = 60 GHz | lowest = 76.5 GHz (splitter RF pair, HBT wcs at 125.0 C) |
-| 7 | Tail sources | n = round(I_tail / I_unit) | I_unit = 100 uA, I_tail = lo 0.600 mA, rf 1.005 mA, mix 1.200 mA | n = lo 6, rf 10, mix 12 |
+| 7 | Tail sources | n = round(I_tail / I_unit) | I_unit = 100 uA, I_tail = lo 0.600 mA, rf 1.005 mA, mix 1.200 mA, buf 0.200 mA | n = lo 6, rf 10, mix 12, buf 2 |
 | 7 | Reference | I = 2 (1 - 1/sqrt(K))^2 / (mu Cox (W/L) R^2), R found by simulation at typical | I_ref = 25 uA, K = 4 | R_ref = 8146 ohm, rppd = w = 1.0 um, l = 31.25 um, I_ref = 25.06 uA, diode feed = 4 PMOS copies |
 | 7 | Reference I R | r = (I R) / (I R at typical) |  | r typical = 1.000, r slow_hot = 1.286, r fast_cold = 0.878 |
 | 7 | VCM line | V = a VDD - D r, worst error over the corners smallest; R_th = D / I_ref, R1 = R_th / a, R2 = R_th / (1 - a) | target = VDD - 0.5 V | a = 0.8996, D = 162.2 mV, worst error = 6.6 mV, R1 = 7210 ohm, R2 = 64624 ohm |
 | 7 | Quad line | V = a VDD - D r, worst error over the corners smallest; R_th = D / I_ref, R1 = R_th / a, R2 = R_th / (1 - a) | target = VDD - 0.6 V | a = 0.8796, D = 194.6 mV, worst error = 8.0 mV, R1 = 8849 ohm, R2 = 64624 ohm |
 | 7 | Lower line | V = f VDD, R1 = R_th / f, R2 = R_th / (1 - f) | f = 0.45, R_th = 10000 ohm | R1 = 22222 ohm, R2 = 18182 ohm |
 | 7 | Line capacitors | tau = R_th C, lower line slower than quad line | C_vcm = 2 pF, C_quad = 0.2 pF, C_lower = 1 pF | cap_cmim = vcm 2 x 25.77 um, quad 1 x 11.49 um, lower 1 x 25.77 um |
+| 5 | Filter sections | C1 = 1 / (2 pi f_f R_L), R2 = n R_L, C2 = 1 / (2 pi f_f R2) | f_f = 200 MHz, R_L = 416.7 ohm, n = 4.0 | C1 = 2 x cap_cmim 25.18 um, 1910 fF, R2 = w = 1.0 um, l = 6.18 um, 1667 ohm, C2 = 1 x cap_cmim 17.79 um, 478 fF |
+| 5 | Filter poles | s^2 R_L C1 R2 C2 + s (R_L C1 + R2 C2 + R_L C2) + 1 = 0 | loading = R_L C2 = 0.199 ns | f_1 = 122 MHz, f_2 = 328 MHz, ripple at 4 GHz = 52.0 dB down |
+| 5 | Output pole | R_o = 1 / (2 pi f_o (C_o + C_adc)) | f_o = 1 MHz, C_o = cap_cmim 12.86 um, 0.25 pF, C_adc = 1 pF | R_o = 13 x (w = 1.0 um, l = 37.62 um), 127.3 kohm, 1 % settling = 0.73 us |
+| 5 | Buffer stages | A1 = R_1 / (R_s1 + 1/g_m1), A2 = n V_T / (I_d2 R_s2), A3 = g_m3 R_3, A4 = R_4 / R_x | degeneration = 1.6 kohm, load = 10 kohm, stage2_degeneration = 10 kohm, stage3_load = 16.8 kohm, stage4_load = 8.5 kohm, transconductor = 0.757 kohm | A4 = 11.2, stage 2 = weak-inversion PMOS diode loads, so A2 rises with T against the quad's 1 / V_T |
+| 8 | Trim unit | I_u = (VDD - V_SG - V_GS) / R_b x (W/L)_u / (W/L)_d | R_b = 87.0 kohm, (W/L)_u / (W/L)_d = 0.0125 | DAC = TRIM<3:0> binary (1, 2, 4, 8 units), TRIM<6:4> as seven segments of 16 units, TRIM<7> the sign, units = 127 |
 
 ## Law of the core on the schematic
 
@@ -35,3 +40,18 @@ The mixer core bench (benches/mixer_core.sp) was run on the netlist above with i
 | typical | 27 | 0.072 | 1.237 |
 | slow_hot | 125 | 0.076 | 1.076 |
 | fast_cold | -40 | 0.136 | 1.418 |
+
+## Trim range over mismatch samples
+
+make mc ran the chain bench on the schematic with the samples and seed below (char/chain_mc.md). The signed trim steps count down where TRIM<7> is high, and the range is 127 steps either way.
+
+| Figure | Value |
+|---|---|
+| Samples (seed 1) | 200 |
+| Offset at the buffer input, mean and sigma | 1.23 mV, 18.24 mV |
+| Offset at the buffer input, least and greatest | -44.55 mV, 57.21 mV |
+| Signed trim steps, mean and sigma | -2.6, 33.3 |
+| Signed trim steps, least and greatest | -85, 103 |
+| Trim range in sigmas of the signed steps | 3.81 |
+| Samples that miss a row or failed to run | 1 |
+| Miss: sample 10082, run | failed: {run.log:35: Error: Transient op failed, timestep too small} |
