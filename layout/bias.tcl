@@ -15,29 +15,17 @@ source [file join $root layout common.tcl]
 set gds_path $env(FOG_GDS)
 read_cell bias
 
+# The rows draw every MOS as one finger.
+foreach name [dict keys $instances] {
+    set model [dict get $instances $name model]
+    if {$model in {sg13_hv_nmos sg13_hv_pmos} && [dict get [mos $name] nf] != 1} {
+        error "bias layout: $name must have one finger"
+    }
+}
+
 proc names {pattern} {
     global instances
     return [lsort -dictionary [lsearch -all -inline -glob [dict keys $instances] $pattern]]
-}
-
-# size in um, and the nodes as drain gate source body
-proc mos {name} {
-    set instance [instance $name]
-    set model [dict get $instance model]
-    if {$model ni {sg13_hv_nmos sg13_hv_pmos}} {
-        error "bias layout: $name is $model, not a high-voltage MOS"
-    }
-    set params [dict get $instance params]
-    foreach key {w l} {
-        if {![dict exists $params $key]} {
-            error "bias layout: $name has no $key"
-        }
-    }
-    if {[dict exists $params ng] && [dict get $params ng] != 1} {
-        error "bias layout: $name must have one finger"
-    }
-    return [dict create model $model w [expr {[dict get $params w] * 1e6}] \
-        l [expr {[dict get $params l] * 1e6}] nodes [dict get $instance nodes]]
 }
 
 # geometry in um
@@ -115,23 +103,6 @@ set placed [lsearch -all -inline -not -exact $placed gap]
 set expected [concat [names xm*] [names xt*] [names xs*] [names xk*] [names xp*] [names xinv_*]]
 if {[lsort $placed] ne [lsort -unique $expected]} {
     error "bias layout: the rows hold [lsort $placed], the netlist [lsort -unique $expected]"
-}
-
-# device entries: kind (nmos or pmos), w, l, and drain gate source nets
-proc entry {item} {
-    if {[lindex $item 0] eq "dummy"} {
-        lassign $item - model w l
-        set rail [expr {$model eq "sg13_hv_pmos" ? "vdd" : "vss"}]
-        return [dict create name "" model $model w $w l $l nets [list $rail $rail $rail]]
-    }
-    set device [mos $item]
-    lassign [dict get $device nodes] drain gate source body
-    set expected_body [expr {[dict get $device model] eq "sg13_hv_pmos" ? "vdd" : "vss"}]
-    if {$body ne $expected_body} {
-        error "bias layout: $item has its body on $body, not $expected_body"
-    }
-    return [dict create name $item model [dict get $device model] w [dict get $device w] \
-        l [dict get $device l] nets [list $drain $gate $source]]
 }
 
 # x of every device in a row, from x0 on

@@ -36,24 +36,6 @@ proc terminal_nets {name} {
     }
 }
 
-# Size in um and nodes as drain gate source body. The netlist's w is the
-# total width and the generator's is that of one finger.
-proc mos {name} {
-    set instance [instance $name]
-    set model [dict get $instance model]
-    if {$model ni {sg13_hv_nmos sg13_hv_pmos}} {
-        error "buffer layout: $name is $model, not a high-voltage MOS"
-    }
-    set params [dict get $instance params]
-    lassign [device_size buffer $name [dict create model $model count 1 params $params] $model] w l
-    set fingers [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
-    set finger [snap [expr {$w / $fingers}]]
-    if {abs($finger * $fingers - $w) > 0.01 * $w} {
-        error "buffer layout: $name's width $w um does not split into $fingers fingers on the grid"
-    }
-    return [dict create model $model finger $finger l $l nf $fingers nodes [dict get $instance nodes]]
-}
-
 # geometry in um
 set track_half 0.2
 set track_space 0.4
@@ -81,23 +63,6 @@ proc track_width {net} {
 proc spine_width {net} {
     global wide
     return [expr {[dict exists $wide $net] ? [dict get $wide $net] + 0.8 : 0.4}]
-}
-
-# device entries: model, finger, l, nf and drain gate source nets
-proc entry {item} {
-    if {[lindex $item 0] eq "dummy"} {
-        lassign $item - model finger l
-        set rail [expr {$model eq "sg13_hv_pmos" ? "vdd" : "vss"}]
-        return [dict create name "" model $model finger $finger l $l nf 1 nets [list $rail $rail $rail]]
-    }
-    set device [mos $item]
-    lassign [dict get $device nodes] drain gate source body
-    set expected_body [expr {[dict get $device model] eq "sg13_hv_pmos" ? "vdd" : "vss"}]
-    if {$body ne $expected_body} {
-        error "buffer layout: $item has its body on $body, not $expected_body"
-    }
-    return [dict create name $item model [dict get $device model] finger [dict get $device finger] \
-        l [dict get $device l] nf [dict get $device nf] nets [list $drain $gate $source]]
 }
 
 proc finger_pitch {l} {

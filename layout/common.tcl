@@ -249,3 +249,41 @@ proc instance {name} {
     }
     return [dict get $instances $name]
 }
+
+# Size in um and nodes as drain gate source body. The netlist's w is the
+# total width and the generator's is that of one finger.
+proc mos {name} {
+    global cell_name
+    set instance [instance $name]
+    set model [dict get $instance model]
+    if {$model ni {sg13_hv_nmos sg13_hv_pmos}} {
+        error "$cell_name layout: $name is $model, not a high-voltage MOS"
+    }
+    set params [dict get $instance params]
+    lassign [device_size $cell_name $name [dict create model $model count 1 params $params] $model] w l
+    set fingers [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+    set finger [snap [expr {$w / $fingers}]]
+    if {abs($finger * $fingers - $w) > 0.01 * $w} {
+        error "$cell_name layout: $name's width $w um does not split into $fingers fingers on the grid"
+    }
+    return [dict create model $model w $w finger $finger l $l nf $fingers nodes [dict get $instance nodes]]
+}
+
+# Row entry of a device or a dummy {dummy model width l}: model, total
+# width, finger width, l, fingers, and the drain, gate and source nets.
+proc entry {item} {
+    global cell_name
+    if {[lindex $item 0] eq "dummy"} {
+        lassign $item - model finger l
+        set rail [expr {$model eq "sg13_hv_pmos" ? "vdd" : "vss"}]
+        return [dict create name "" model $model w $finger finger $finger l $l nf 1 nets [list $rail $rail $rail]]
+    }
+    set device [mos $item]
+    lassign [dict get $device nodes] drain gate source body
+    set expected_body [expr {[dict get $device model] eq "sg13_hv_pmos" ? "vdd" : "vss"}]
+    if {$body ne $expected_body} {
+        error "$cell_name layout: $item has its body on $body, not $expected_body"
+    }
+    return [dict create name $item model [dict get $device model] w [dict get $device w] finger [dict get $device finger] \
+        l [dict get $device l] nf [dict get $device nf] nets [list $drain $gate $source]]
+}

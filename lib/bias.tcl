@@ -25,8 +25,10 @@ proc bias::mos_size {table path} {
     return [dict create w [dict get $value w] l [dict get $value l]]
 }
 
-proc bias::mos_line {name nodes model size} {
-    return "$name [join $nodes] $model w=[format %g [dict get $size w]]u l=[format %g [dict get $size l]]u ng=1"
+# The kit's w is the total width, so a finger's width is multiplied up
+proc bias::mos_line {name nodes model size {fingers 1}} {
+    set width [expr {[dict get $size w] * $fingers}]
+    return "$name [join $nodes] $model w=[format %g $width]u l=[format %g [dict get $size l]]u ng=$fingers"
 }
 
 # The reference alone, started by a node set, for one corner and resistor
@@ -233,17 +235,11 @@ proc bias::design {corners table sizes kit runs} {
 
     # Line capacitors. The lower line must fall no faster than the quad
     # line on EN rising, so its capacitor outlasts the reference's start.
-    # Magic draws no cap_cmim wider than 30 um, so a larger one is split
-    # into equal ones in parallel.
     set cmim [dict get $kit cmim]
     set widest [size::positive $table {bias cap_side_max_um}]
     foreach line {vcm quad lower} {
         set farads [size::positive $table [list bias ${line}_cap_f]]
-        set count 1
-        while {[size::cmim_side $cmim [expr {$farads / $count}] $grid] > $widest} {
-            incr count
-        }
-        dict set bias ${line}_cap [list $count [size::cmim_side $cmim [expr {$farads / $count}] $grid]]
+        dict set bias ${line}_cap [size::cmim_split $cmim $farads $grid $widest]
     }
     lappend steps [list 7 "Line capacitors" "tau = R_th C, lower line slower than quad line" \
         [list C_vcm "[format %g [expr {[size::positive $table {bias vcm_cap_f}] * 1e12}]] pF" \

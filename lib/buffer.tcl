@@ -9,16 +9,6 @@
 
 namespace eval buffer {}
 
-proc buffer::mos {table name} {
-    return [bias::mos_size $table [list buffer $name]]
-}
-
-# The kit's w is the total width, so a finger's width is multiplied up
-proc buffer::line {name nodes model size {fingers 1}} {
-    set width [expr {[dict get $size w] * $fingers}]
-    return "$name [join $nodes] $model w=[format %g $width]u l=[format %g [dict get $size l]]u ng=$fingers"
-}
-
 proc buffer::resistor {kit table name ohms} {
     set width [size::positive $table {buffer resistor_width_um}]
     set grid [size::positive $table {rppd grid_um}]
@@ -47,7 +37,7 @@ proc buffer::design {spec kit} {
     set steps {}
     set design [dict create]
     foreach name {input stage2_input stage2_load tail_unit bias_pmos bias_mirror bias_diode transconductor_follower transconductor_source transconductor_shunt follower follower_source level_shift output_shift shunt switch_nmos switch_pmos trim_unit trim_diode trim_pmos} {
-        dict set design $name [buffer::mos $table $name]
+        dict set design $name [bias::mos_size $table [list buffer $name]]
     }
     foreach name {input_fingers follower_fingers shunt_fingers output_shunt_fingers stage2_load_fingers trim_diode_fingers tail_units} {
         dict set design $name [bias::count $table [list buffer $name]]
@@ -107,7 +97,7 @@ proc buffer::rppd {name nodes entry} {
 proc buffer::tails {stage design} {
     set lines {}
     for {set index 1} {$index <= [dict get $design tail_units]} {incr index} {
-        lappend lines [buffer::line xt${stage}_$index [list c$stage ng vss vss] sg13_hv_nmos [dict get $design tail_unit]]
+        lappend lines [bias::mos_line xt${stage}_$index [list c$stage ng vss vss] sg13_hv_nmos [dict get $design tail_unit]]
     }
     return $lines
 }
@@ -120,23 +110,23 @@ proc buffer::netlist {design generator} {
     lappend lines ".subckt buffer vdd vss en tail_buf inp inn drvp drvn outp outn [join $trims]" ""
 
     lappend lines "* EN and sign inverters"
-    lappend lines [buffer::line xinv_p {enb en vdd vdd} $p [dict get $design switch_pmos]]
-    lappend lines [buffer::line xinv_n {enb en vss vss} $n [dict get $design switch_nmos]]
-    lappend lines [buffer::line xsign_p {trim7b trim7 vdd vdd} $p [dict get $design switch_pmos]]
-    lappend lines [buffer::line xsign_n {trim7b trim7 vss vss} $n [dict get $design switch_nmos]] ""
+    lappend lines [bias::mos_line xinv_p {enb en vdd vdd} $p [dict get $design switch_pmos]]
+    lappend lines [bias::mos_line xinv_n {enb en vss vss} $n [dict get $design switch_nmos]]
+    lappend lines [bias::mos_line xsign_p {trim7b trim7 vdd vdd} $p [dict get $design switch_pmos]]
+    lappend lines [bias::mos_line xsign_n {trim7b trim7 vss vss} $n [dict get $design switch_nmos]] ""
 
     lappend lines "* bias lines from the bias generator's unit current"
-    lappend lines [buffer::line xpd {pg pg vdd vdd} $p [dict get $design bias_pmos] 2]
-    lappend lines [buffer::line xpen {tail_buf en pg vss} $n [dict get $design switch_nmos]]
-    lappend lines [buffer::line xpoff {pg en vdd vdd} $p [dict get $design switch_pmos]]
-    lappend lines [buffer::line xpm {ng pg vdd vdd} $p [dict get $design bias_mirror]]
-    lappend lines [buffer::line xnd {ng ng vss vss} $n [dict get $design bias_diode]]
-    lappend lines [buffer::line xnoff {ng enb vss vss} $n [dict get $design switch_nmos]]
+    lappend lines [bias::mos_line xpd {pg pg vdd vdd} $p [dict get $design bias_pmos] 2]
+    lappend lines [bias::mos_line xpen {tail_buf en pg vss} $n [dict get $design switch_nmos]]
+    lappend lines [bias::mos_line xpoff {pg en vdd vdd} $p [dict get $design switch_pmos]]
+    lappend lines [bias::mos_line xpm {ng pg vdd vdd} $p [dict get $design bias_mirror]]
+    lappend lines [bias::mos_line xnd {ng ng vss vss} $n [dict get $design bias_diode]]
+    lappend lines [bias::mos_line xnoff {ng enb vss vss} $n [dict get $design switch_nmos]]
 
     set fingers [dict get $design input_fingers]
     lappend lines "" "* stage 1, degenerated, with the trim current into its loads"
-    lappend lines [buffer::line xm1p {s1p inp e1p vss} $n [dict get $design input] $fingers]
-    lappend lines [buffer::line xm1n {s1n inn e1n vss} $n [dict get $design input] $fingers]
+    lappend lines [bias::mos_line xm1p {s1p inp e1p vss} $n [dict get $design input] $fingers]
+    lappend lines [bias::mos_line xm1n {s1n inn e1n vss} $n [dict get $design input] $fingers]
     lappend lines {*}[buffer::rppd xrs1p {e1p c1} [dict get $design degeneration]]
     lappend lines {*}[buffer::rppd xrs1n {e1n c1} [dict get $design degeneration]]
     lappend lines {*}[buffer::tails 1 $design]
@@ -144,18 +134,18 @@ proc buffer::netlist {design generator} {
     lappend lines {*}[buffer::rppd xr1n {vdd s1n} [dict get $design load]]
 
     lappend lines "" "* stage 2, diode loads in weak inversion and a resistor tail"
-    lappend lines [buffer::line xm2p {s2n s1p e2p vss} $n [dict get $design stage2_input] 2]
-    lappend lines [buffer::line xm2n {s2p s1n e2n vss} $n [dict get $design stage2_input] 2]
+    lappend lines [bias::mos_line xm2p {s2n s1p e2p vss} $n [dict get $design stage2_input] 2]
+    lappend lines [bias::mos_line xm2n {s2p s1n e2n vss} $n [dict get $design stage2_input] 2]
     lappend lines {*}[buffer::rppd xrs2p {e2p c2} [dict get $design stage2_degeneration]]
     lappend lines {*}[buffer::rppd xrs2n {e2n c2} [dict get $design stage2_degeneration]]
     lappend lines {*}[buffer::rppd xrt2 {c2 c2s} [dict get $design stage2_tail]]
-    lappend lines [buffer::line xs2 {c2s en vss vss} $n [dict get $design switch_nmos]]
-    lappend lines [buffer::line xd2p {s2p s2p vdd vdd} $p [dict get $design stage2_load] [dict get $design stage2_load_fingers]]
-    lappend lines [buffer::line xd2n {s2n s2n vdd vdd} $p [dict get $design stage2_load] [dict get $design stage2_load_fingers]]
+    lappend lines [bias::mos_line xs2 {c2s en vss vss} $n [dict get $design switch_nmos]]
+    lappend lines [bias::mos_line xd2p {s2p s2p vdd vdd} $p [dict get $design stage2_load] [dict get $design stage2_load_fingers]]
+    lappend lines [bias::mos_line xd2n {s2n s2n vdd vdd} $p [dict get $design stage2_load] [dict get $design stage2_load_fingers]]
 
     lappend lines "" "* stage 3"
-    lappend lines [buffer::line xm3p {s3n s2p c3 vss} $n [dict get $design input] $fingers]
-    lappend lines [buffer::line xm3n {s3p s2n c3 vss} $n [dict get $design input] $fingers]
+    lappend lines [bias::mos_line xm3p {s3n s2p c3 vss} $n [dict get $design input] $fingers]
+    lappend lines [bias::mos_line xm3n {s3p s2n c3 vss} $n [dict get $design input] $fingers]
     lappend lines {*}[buffer::tails 3 $design]
     lappend lines {*}[buffer::rppd xr3p {vdd s3p} [dict get $design stage3_load]]
     lappend lines {*}[buffer::rppd xr3n {vdd s3n} [dict get $design stage3_load]]
@@ -163,13 +153,13 @@ proc buffer::netlist {design generator} {
     lappend lines "" "* stage 4, flipped followers hold the inputs across R_x, and mirrors copy the current into the loads"
     set shunt_fingers [dict get $design shunt_fingers]
     foreach side {p n} {
-        lappend lines [buffer::line xg$side [list gx$side s3$side gv$side vss] $n [dict get $design transconductor_follower] 2]
-        lappend lines [buffer::line xgi$side [list gx$side pq vdd vdd] $p [dict get $design transconductor_source]]
-        lappend lines [buffer::line xgl$side [list vdd gx$side gk$side vss] $n [dict get $design level_shift]]
+        lappend lines [bias::mos_line xg$side [list gx$side s3$side gv$side vss] $n [dict get $design transconductor_follower] 2]
+        lappend lines [bias::mos_line xgi$side [list gx$side pq vdd vdd] $p [dict get $design transconductor_source]]
+        lappend lines [bias::mos_line xgl$side [list vdd gx$side gk$side vss] $n [dict get $design level_shift]]
         lappend lines {*}[buffer::rppd xrg$side [list gk$side gy$side] [dict get $design transconductor_shift]]
-        lappend lines [buffer::line xgk$side [list gy$side ng vss vss] $n [dict get $design level_shift]]
-        lappend lines [buffer::line xgs$side [list gv$side gy$side vss vss] $n [dict get $design transconductor_shunt] $shunt_fingers]
-        lappend lines [buffer::line xgo$side [list s4$side gy$side vss vss] $n [dict get $design transconductor_shunt] $shunt_fingers]
+        lappend lines [bias::mos_line xgk$side [list gy$side ng vss vss] $n [dict get $design level_shift]]
+        lappend lines [bias::mos_line xgs$side [list gv$side gy$side vss vss] $n [dict get $design transconductor_shunt] $shunt_fingers]
+        lappend lines [bias::mos_line xgo$side [list s4$side gy$side vss vss] $n [dict get $design transconductor_shunt] $shunt_fingers]
         lappend lines {*}[buffer::rppd xr4$side [list vdd s4$side] [dict get $design stage4_load]]
     }
     lappend lines {*}[buffer::rppd xrx {gvp gvn} [dict get $design transconductor]]
@@ -178,45 +168,45 @@ proc buffer::netlist {design generator} {
     lappend lines "xccn gxn vss cap_cmim w=${side_um}u l=${side_um}u"
 
     lappend lines "" "* stage 4 current, which grows with VDD so that the output common mode moves less"
-    lappend lines [buffer::line xqd {pq pq vdd vdd} $p [dict get $design transconductor_source]]
+    lappend lines [bias::mos_line xqd {pq pq vdd vdd} $p [dict get $design transconductor_source]]
     lappend lines {*}[buffer::rppd xrq {pq qs} [dict get $design stage4_reference]]
-    lappend lines [buffer::line xqs {qs en vss vss} $n [dict get $design switch_nmos]]
-    lappend lines [buffer::line xqoff {pq en vdd vdd} $p [dict get $design switch_pmos]]
+    lappend lines [bias::mos_line xqs {qs en vss vss} $n [dict get $design switch_nmos]]
+    lappend lines [bias::mos_line xqoff {pq en vdd vdd} $p [dict get $design switch_pmos]]
 
     foreach side {p n} {
         lappend lines "" "* follower with local feedback, side $side"
-        lappend lines [buffer::line xf$side [list x$side s4$side drv$side vss] $n [dict get $design follower] [dict get $design follower_fingers]]
-        lappend lines [buffer::line xfi$side [list x$side pg vdd vdd] $p [dict get $design follower_source]]
-        lappend lines [buffer::line xfl$side [list vdd x$side k$side vss] $n [dict get $design output_shift]]
+        lappend lines [bias::mos_line xf$side [list x$side s4$side drv$side vss] $n [dict get $design follower] [dict get $design follower_fingers]]
+        lappend lines [bias::mos_line xfi$side [list x$side pg vdd vdd] $p [dict get $design follower_source]]
+        lappend lines [bias::mos_line xfl$side [list vdd x$side k$side vss] $n [dict get $design output_shift]]
         lappend lines {*}[buffer::rppd xrk$side [list k$side y$side] [dict get $design shift]]
-        lappend lines [buffer::line xfk$side [list y$side ng vss vss] $n [dict get $design level_shift]]
-        lappend lines [buffer::line xfs$side [list drv$side y$side vss vss] $n [dict get $design shunt] [dict get $design output_shunt_fingers]]
+        lappend lines [bias::mos_line xfk$side [list y$side ng vss vss] $n [dict get $design level_shift]]
+        lappend lines [bias::mos_line xfs$side [list drv$side y$side vss vss] $n [dict get $design shunt] [dict get $design output_shunt_fingers]]
         set compensation_um [format %g [dict get $design compensation]]
         lappend lines "xcx$side x$side vss cap_cmim w=${compensation_um}u l=${compensation_um}u"
-        lappend lines [buffer::line xfo$side [list drv$side enb vss vss] $n [dict get $design switch_nmos]]
+        lappend lines [bias::mos_line xfo$side [list drv$side enb vss vss] $n [dict get $design switch_nmos]]
         lappend lines {*}[buffer::rppd xro$side [list drv$side out$side] [dict get $design pole]]
         set side_um [format %g [dict get $design pole_cap]]
         lappend lines "xco$side out$side vss cap_cmim w=${side_um}u l=${side_um}u"
     }
 
     lappend lines "" "* trim reference"
-    lappend lines [buffer::line xtp {tp tp vdd vdd} $p [dict get $design trim_pmos]]
+    lappend lines [bias::mos_line xtp {tp tp vdd vdd} $p [dict get $design trim_pmos]]
     lappend lines {*}[buffer::rppd xrb {tp tr} [dict get $design trim_reference]]
-    lappend lines [buffer::line xts {tr en tn vss} $n [dict get $design switch_nmos]]
-    lappend lines [buffer::line xtn {tn tn vss vss} $n [dict get $design trim_diode] [dict get $design trim_diode_fingers]]
-    lappend lines [buffer::line xtoff {tn enb vss vss} $n [dict get $design switch_nmos]]
+    lappend lines [bias::mos_line xts {tr en tn vss} $n [dict get $design switch_nmos]]
+    lappend lines [bias::mos_line xtn {tn tn vss vss} $n [dict get $design trim_diode] [dict get $design trim_diode_fingers]]
+    lappend lines [bias::mos_line xtoff {tn enb vss vss} $n [dict get $design switch_nmos]]
 
     lappend lines "" "* trim units, binary bits"
     foreach bit {0 1 2 3} {
         for {set index 1} {$index <= (1 << $bit)} {incr index} {
-            lappend lines [buffer::line xu${bit}_$index [list b$bit tn vss vss] $n [dict get $design trim_unit]]
+            lappend lines [bias::mos_line xu${bit}_$index [list b$bit tn vss vss] $n [dict get $design trim_unit]]
         }
-        lappend lines [buffer::line xb$bit [list tsum trim$bit b$bit vss] $n [dict get $design switch_nmos]]
+        lappend lines [bias::mos_line xb$bit [list tsum trim$bit b$bit vss] $n [dict get $design switch_nmos]]
     }
     lappend lines "" "* trim units, segments of the upper bits"
     for {set segment 1} {$segment <= 7} {incr segment} {
         for {set index 1} {$index <= 16} {incr index} {
-            lappend lines [buffer::line xv${segment}_$index [list h$segment tn vss vss] $n [dict get $design trim_unit]]
+            lappend lines [bias::mos_line xv${segment}_$index [list h$segment tn vss vss] $n [dict get $design trim_unit]]
         }
         set path_index 0
         foreach path [buffer::segment_paths $segment] {
@@ -226,14 +216,14 @@ proc buffer::netlist {design generator} {
             foreach gate $path {
                 incr depth
                 set lower [expr {$depth == [llength $path] ? "h$segment" : "k${segment}_${path_index}_$depth"}]
-                lappend lines [buffer::line xh${segment}_${path_index}_$depth [list $upper $gate $lower vss] $n [dict get $design switch_nmos]]
+                lappend lines [bias::mos_line xh${segment}_${path_index}_$depth [list $upper $gate $lower vss] $n [dict get $design switch_nmos]]
                 set upper $lower
             }
         }
     }
     lappend lines "" "* sign: TRIM<7> high sinks the trim current from s1p and lowers the reading"
-    lappend lines [buffer::line xsgp {s1p trim7 tsum vss} $n [dict get $design switch_nmos]]
-    lappend lines [buffer::line xsgn {s1n trim7b tsum vss} $n [dict get $design switch_nmos]]
+    lappend lines [bias::mos_line xsgp {s1p trim7 tsum vss} $n [dict get $design switch_nmos]]
+    lappend lines [bias::mos_line xsgn {s1n trim7b tsum vss} $n [dict get $design switch_nmos]]
     lappend lines "" ".ends buffer"
     return [join $lines \n]\n
 }

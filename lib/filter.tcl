@@ -4,16 +4,6 @@
 
 namespace eval filter {}
 
-# Caps above the largest drawn side are split into equal squares
-proc filter::caps {kit farads grid largest} {
-    set count 1
-    while {[size::cmim_side $kit [expr {$farads / $count}] $grid] > $largest} {
-        incr count
-    }
-    return [list $count [size::cmim_side $kit [expr {$farads / $count}] $grid]]
-}
-
-# Poles in Hz of the two loaded sections, lower first
 proc filter::poles {r1 c1 r2 c2} {
     foreach value [list $r1 $c1 $r2 $c2] {
         if {![string is double -strict $value] || $value <= 0} {
@@ -43,11 +33,11 @@ proc filter::design {spec sizes kit} {
     set load [dict get $sizes mixer load]
     set load_length [size::rppd_length $kit $load $load_width $grid]
     set load_drawn [size::rppd_ohms $kit $load_width $load_length]
-    set first [filter::caps $cmim [expr {$tau / $load_drawn}] $grid $largest]
+    set first [size::cmim_split $cmim [expr {$tau / $load_drawn}] $grid $largest]
     set series [expr {$ratio * $load_drawn}]
     set series_length [size::rppd_length $kit $series $width $grid]
     set series_drawn [size::rppd_ohms $kit $width $series_length]
-    set second [filter::caps $cmim [expr {$tau / $series_drawn}] $grid $largest]
+    set second [size::cmim_split $cmim [expr {$tau / $series_drawn}] $grid $largest]
 
     # The second section loads the first, so the two poles split. They are
     # the roots of s^2 t1 t2 + s (t1 + t2 + R_L C2) + 1.

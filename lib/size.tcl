@@ -110,6 +110,16 @@ proc size::cmim_farads {kit side} {
     return [expr {[dict get $kit area] * $side * $side + [dict get $kit edge] * 4.0 * $side}]
 }
 
+# Magic draws no cap_cmim wider than the largest side, so a larger one is
+# split into equal squares in parallel. Returns {count side}.
+proc size::cmim_split {kit farads grid largest} {
+    set count 1
+    while {[size::cmim_side $kit [expr {$farads / $count}] $grid] > $largest} {
+        incr count
+    }
+    return [list $count [size::cmim_side $kit [expr {$farads / $count}] $grid]]
+}
+
 # side in um of a square cap_cmim, on the drawing grid
 proc size::cmim_side {kit farads grid} {
     set area [dict get $kit area]
