@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := mixer_core splitter bias filter buffer
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist sizes layout signoff test wire-study mc clean
+.PHONY: all netlist sizes layout signoff test wire-study mc noise-split clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -16,7 +16,7 @@ layout: $(GDS)
 
 # The sizing is rebuilt from the sweep under build/size, and sign-off
 # compares it with the committed files. make sizes renews those.
-TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl lib/bias.tcl lib/filter.tcl lib/buffer.tcl lib/mc.tcl spec/detector.toml signoff/detector.limits.toml
+TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl lib/bias.tcl lib/filter.tcl lib/buffer.tcl lib/mc.tcl lib/dsp.tcl lib/noise.tcl spec/detector.toml signoff/detector.limits.toml char/noise_split.csv signoff/detector.toml
 netlist: build/size/netlist/mixer_core.spice
 
 build/size/char/npn13g2_ft.csv: $(TOOL) lib/ft.tcl
@@ -60,6 +60,14 @@ MC_SEED ?= 1
 mc: netlist
 	-signoff sim signoff/detector.toml chain --schematic --samples $(MC_SAMPLES) --seed $(MC_SEED) --out build/mc
 	bin/fog-gauge mc build/mc $(MC_SEED) > char/chain_mc.md
+	bin/fog-gauge size
+
+# The split of the noise bench's difference noise into the part that scales
+# with the mixer tail and the rest, which sizes the tail. It runs on the
+# schematic, and the split is committed.
+noise-split: netlist
+	signoff sim benches/noise_sources.toml noise_sources --schematic -j 3 --out build/noise
+	bin/fog-gauge noise build/noise > char/noise_split.csv
 	bin/fog-gauge size
 
 clean:

@@ -10,7 +10,8 @@ with a concrete case is listed below with its fix.
 So far the mixer core (mixer_core), the active splitter (splitter), the
 bias generator (bias), the filter (filter) and the output buffer (buffer)
 exist, sized by fog-gauge, each with testbenches of its own, and the chain
-bench (benches/chain.sp) runs them wired together. The mixer
+bench (benches/chain.sp) and the noise bench (benches/noise.sp) run them
+wired together. The mixer
 core bench prints vce_max_v and law_deviation_pct, and the splitter benches
 print the two copy gains, their phase difference, their product across the
 band and vce_max_v. Where a
@@ -188,8 +189,14 @@ the part that will bring their test.
        recovered gain and phase stay inside their rows at the stated
        averaging. The filter poles are set from that limit (a 1 MHz pole
        still settles to 1 % in 1.1 us).
-     - The study deck shows the case. The noise bench and its row come with
-       the filter and buffer, listed as fog-gauge:case:output_noise.
+     - The noise bench (benches/noise.sp) runs .noise on the trimmed chain
+       at the ADC inputs, and its post step turns the density into the
+       sigma of a difference of two readings (1000 samples at 10 MS/s,
+       102 us apart, aliasing and flicker noise included). Rows hold
+       noise.gain_sigma_pct to 0.5 % and noise.phase_sigma_deg to 0.375
+       degree at the three corners after extraction. Both are missed: flicker
+       noise from 1 to 10 kHz, which the white-noise estimate left out,
+       dominates the difference (see row 16).
    * - 12
      - The settling figure cannot fail, because a step lasts about 13 ns
        (7.5 ns to settle to 0.1 % and a 5 ns average). A bias line that
@@ -264,9 +271,16 @@ the part that will bring their test.
      - The mixer tail is sized from the noise rows at slow_hot with every
        noise source counted (about 1.2 mA), and the degeneration is scaled
        with it.
-     - Not built. The noise rows at every corner after extraction come
-       with the noise bench, and the supply rows at fast_cold with the
-       bias generator.
+     - The noise bench and its two rows, with the tail rule in
+       doc/sizing.md. The rule fails: at slow_hot the mixer core's shot
+       noise alone leaves 0.80 % of gain at 1.3 mA, the largest tail that
+       rule 2 and the LO input row allow, and a 1.3 or 2.0 mA tail read no
+       lower noise on the schematic because the filter's rppd flicker does
+       not fall with the tail. After the buffer was resized for flicker
+       noise, the chain reads 2.20 % and 1.44 degree at slow_hot on the
+       schematic (make noise-split of 2026-12-22). Both rows stay open in
+       signoff/pending until the plan gives the quad more signal for its
+       shot noise or the buffer a front end without MOS flicker.
    * - 17
      - Six magnitude bits with a 40 mV step and a chain gain of 176 cover
        only 1.17 sigma of a 2.15 V output offset, so about 10 of 40 samples

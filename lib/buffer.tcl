@@ -36,10 +36,10 @@ proc buffer::design {spec kit} {
     set table $spec
     set steps {}
     set design [dict create]
-    foreach name {input stage2_input stage2_load tail_unit bias_pmos bias_mirror bias_diode transconductor_follower transconductor_source transconductor_shunt follower follower_source level_shift output_shift shunt switch_nmos switch_pmos trim_unit trim_diode trim_pmos} {
+    foreach name {input stage2_input stage2_load stage3_input tail_unit bias_pmos bias_mirror bias_diode transconductor_follower transconductor_source transconductor_shunt follower follower_source level_shift output_shift shunt switch_nmos switch_pmos trim_unit trim_diode trim_pmos} {
         dict set design $name [bias::mos_size $table [list buffer $name]]
     }
-    foreach name {input_fingers follower_fingers shunt_fingers output_shunt_fingers stage2_load_fingers trim_diode_fingers tail_units} {
+    foreach name {input_fingers stage2_input_fingers stage3_input_fingers follower_fingers shunt_fingers output_shunt_fingers stage2_load_fingers trim_diode_fingers tail_units} {
         dict set design $name [bias::count $table [list buffer $name]]
     }
     foreach name {degeneration load stage3_load stage4_load transconductor transconductor_shift stage4_reference shift stage2_degeneration stage2_tail trim_reference} {
@@ -134,8 +134,9 @@ proc buffer::netlist {design generator} {
     lappend lines {*}[buffer::rppd xr1n {vdd s1n} [dict get $design load]]
 
     lappend lines "" "* stage 2, diode loads in weak inversion and a resistor tail"
-    lappend lines [bias::mos_line xm2p {s2n s1p e2p vss} $n [dict get $design stage2_input] 2]
-    lappend lines [bias::mos_line xm2n {s2p s1n e2n vss} $n [dict get $design stage2_input] 2]
+    set fingers [dict get $design stage2_input_fingers]
+    lappend lines [bias::mos_line xm2p {s2n s1p e2p vss} $n [dict get $design stage2_input] $fingers]
+    lappend lines [bias::mos_line xm2n {s2p s1n e2n vss} $n [dict get $design stage2_input] $fingers]
     lappend lines {*}[buffer::rppd xrs2p {e2p c2} [dict get $design stage2_degeneration]]
     lappend lines {*}[buffer::rppd xrs2n {e2n c2} [dict get $design stage2_degeneration]]
     lappend lines {*}[buffer::rppd xrt2 {c2 c2s} [dict get $design stage2_tail]]
@@ -144,8 +145,9 @@ proc buffer::netlist {design generator} {
     lappend lines [bias::mos_line xd2n {s2n s2n vdd vdd} $p [dict get $design stage2_load] [dict get $design stage2_load_fingers]]
 
     lappend lines "" "* stage 3"
-    lappend lines [bias::mos_line xm3p {s3n s2p c3 vss} $n [dict get $design input] $fingers]
-    lappend lines [bias::mos_line xm3n {s3p s2n c3 vss} $n [dict get $design input] $fingers]
+    set fingers [dict get $design stage3_input_fingers]
+    lappend lines [bias::mos_line xm3p {s3n s2p c3 vss} $n [dict get $design stage3_input] $fingers]
+    lappend lines [bias::mos_line xm3n {s3p s2n c3 vss} $n [dict get $design stage3_input] $fingers]
     lappend lines {*}[buffer::tails 3 $design]
     lappend lines {*}[buffer::rppd xr3p {vdd s3p} [dict get $design stage3_load]]
     lappend lines {*}[buffer::rppd xr3n {vdd s3n} [dict get $design stage3_load]]

@@ -25,3 +25,39 @@ proc dsp::flatness_db {values} {
     set low [tcl::mathfunc::min {*}$values]
     return [expr {20.0 * log10(double($high) / $low)}]
 }
+
+# Path gain from the difference of its two readings and the reference
+# difference, for a detector law of exponent n
+proc dsp::path_gain {reference path {exponent 2}} {
+    foreach value [list $reference $path $exponent] {
+        if {![dsp::finite $value]} {
+            error "path gain: not a number: $value"
+        }
+    }
+    if {$reference == 0} {
+        error "path gain: the reference difference is zero"
+    }
+    set ratio [expr {double($path) / $reference}]
+    if {$ratio <= 0} {
+        error "path gain: the ratio of the differences is not positive ($ratio)"
+    }
+    return [expr {pow($ratio, 1.0 / $exponent)}]
+}
+
+# Phase between two paths from their gains and the gain of both together
+# (law of cosines), in degrees
+proc dsp::phase_deg {first second combined} {
+    foreach value [list $first $second $combined] {
+        if {![dsp::finite $value]} {
+            error "phase: not a number: $value"
+        }
+    }
+    if {$first <= 0 || $second <= 0} {
+        error "phase: path gains must be positive, got $first and $second"
+    }
+    set cosine [expr {($combined ** 2 - $first ** 2 - $second ** 2) / (2.0 * $first * $second)}]
+    if {abs($cosine) > 1} {
+        error "phase: the cosine is [format %.6g $cosine], outside -1 to 1"
+    }
+    return [expr {acos($cosine) * 180.0 / acos(-1)}]
+}

@@ -82,6 +82,8 @@ The trim search (benches/trim_search.inc) is an ngspice control script that a be
 
 benches/chain.sp wires the bias generator, the splitter, the mixer core, the filter and the buffer as the detector will, with the input termination and the coupling network supplied by the bench and the ADC's 1 pF on the outputs. After the trim search it steps the input through zero, 0.5 A1, 0.5 A2 and 2 A2 at 4 GHz. It prints zero_v, span_v (the 2 A2 reading less the zero reading, both read at drvp and drvn), max_output_v (the largest differential reading at the drivers and the outputs over the run) and vce_max_v. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V, the largest reading to 0.5 V and the collector-emitter voltage to 1.5 V, at the three corners after extraction and in 40 mismatch samples at typical. `make mc` runs the same bench on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a row (`fog-gauge mc`) to char/chain_mc.md, which doc/sizing.md takes in. Its run of 2026-12-22 found an offset sigma of 18.2 mV at the buffer input, signed trim steps with a sigma of 33.3, so the range covers 3.8 sigma rather than the 4.5 of rule 8, and one sample whose operating point did not converge (both open in signoff/pending).
 
+benches/noise.sp runs the same chain after the trim search. It runs .noise across the ADC inputs at the operating point with no signal, from 10 Hz to 10 GHz, and then a transient at 0.5 A1, 0.5 A2, A1 and A2 for the signal levels. Its post step (benches/noise.tcl, with lib/noise.tcl) turns the density into the noise of one reading and of a difference of two, as the test takes them: each reading is the mean of 1000 samples at 10 MS/s, the readings start 102 us apart, and every band above 5 MHz aliases into the samples. It works on the autocorrelation of the noise, so aliasing and flicker noise need no special case. With the signal levels it prints gain_sigma_pct, the 1 sigma error of the recovered gain at a true gain of 0.5, and phase_sigma_deg, that of the phase at the 45 degree step between paths of gain 1.0 and 0.8. Rows hold them to 0.5 % and 0.375 degree, a quarter of the recovery rows. Both are missed by far (see Noise below).
+
 Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
 
 ## Sizing
@@ -95,6 +97,7 @@ fog-gauge sweeps fT of one npn13G2 emitter at every HBT corner and temperature o
 | `fog-gauge sim BENCH [CORNER]` | runs benches/BENCH.sp on the schematic and prints its figures |
 | `fog-gauge devices NETLIST CELL` | lists the devices of a cell, repeated instances grouped |
 | `fog-gauge mc FOLDER SEED` | summarises the chain bench's mismatch samples in a signoff sim folder |
+| `fog-gauge noise FOLDER` | splits the noise_sources bench's difference noise into the mixer core's part and the rest |
 
 Every ngspice run gets a folder of its own under build/, with its own .spiceinit that names the kit's OSDI files in full, and runs single-threaded with PDK=ihp-sg13g2. The runs of one command share the cores. `make sizes` renews the committed curves, netlists, bench values and report. `make` rebuilds them under build/size, and sign-off checks that they equal the committed ones.
 
@@ -109,10 +112,17 @@ Magic extracts no resistance in the wires to an npn13G2, so the extracted mixer 
     make          # sizes from the sweep, builds the layouts and runs signoff run signoff/detector.toml
     make test     # unit tests, ending with "N passed, N failed"
     make mc       # the chain bench over 200 mismatch samples (MC_SAMPLES, MC_SEED), summary in char/chain_mc.md and doc/sizing.md
+    make noise-split  # the noise split that sizes the mixer tail, in char/noise_split.csv and doc/sizing.md
 
 `bin/fog-gauge --help` lists the tool's commands.
 
 The flow needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, KLayout 0.30 with its Python module (as $PYTHON_EXE), netgen, ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. Every IHP run sets PDK=ihp-sg13g2 itself, because these machines set PDK=sky130A.
+
+## Noise
+
+The readings are limited by flicker noise, not by the white noise that the plan counted. The difference of two readings 102 us apart passes noise from about 1 to 10 kHz, where the MOS devices of the buffer and the rppd resistors of the filter are far above their white floors. In the first buffer the stage-2 diode loads, the stage-3 pair and the input pair made 93 % of the variance, and the recovered gain was 9.6 % off (1 sigma) at slow_hot on the schematic. The buffer was then resized for noise: stage 1 carries more of the gain, stage 2 runs at eight times its current with larger devices, stage 3 has devices of its own, and the filter and buffer resistors are wider. After extraction (sign-off run of 2026-12-22) that leaves 2.23 % at slow_hot, 1.30 % at typical and 0.80 % at fast_cold, and 1.44, 0.85 and 0.51 degree of phase, against 7.41, 5.18 and 3.30 % and 4.78, 3.38 and 2.11 degree with the first buffer.
+
+The mixer tail is sized from these rows in doc/sizing.md. The quad's shot noise falls against the signal as the square root of the tail, but even a noiseless buffer and filter would leave 0.80 % of gain at slow_hot at 1.3 mA, the largest tail that rule 2 and the LO input row allow (at 1.4 mA the quad needs four instances a side, which fall under the fT floor and put the LO input over 40 fF). A 1.3 mA and a 2.0 mA tail read no lower noise on the schematic, because the filter's rppd flicker does not fall with the tail, so the tail stays at 1.2 mA. Meeting the rows needs more signal for the same shot noise (rules 3 and 4) or a front end without MOS flicker, which are changes to the plan. Both rows stay open in signoff/pending.
 
 ## Studies
 
