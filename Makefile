@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS := mixer_core splitter bias filter buffer
+CELLS := mixer_core splitter bias filter buffer termination coupling detector
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all netlist sizes layout signoff test wire-study mc noise-split clean
@@ -16,7 +16,7 @@ layout: $(GDS)
 
 # The sizing is rebuilt from the sweep under build/size, and sign-off
 # compares it with the committed files. make sizes renews those.
-TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl lib/bias.tcl lib/filter.tcl lib/buffer.tcl lib/mc.tcl lib/dsp.tcl lib/noise.tcl spec/detector.toml signoff/detector.limits.toml char/noise_split.csv signoff/detector.toml
+TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl lib/bias.tcl lib/filter.tcl lib/buffer.tcl lib/mc.tcl lib/dsp.tcl lib/noise.tcl lib/inputs.tcl lib/detector.tcl spec/detector.toml signoff/detector.limits.toml char/noise_split.csv signoff/detector.toml
 netlist: build/size/netlist/mixer_core.spice
 
 build/size/char/npn13g2_ft.csv: $(TOOL) lib/ft.tcl
@@ -39,6 +39,11 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/build.tcl layout/rppd_ext
 	    < /dev/null > magic.log 2>&1 || { tail -n 5 magic.log; exit 1; }
 	test -s $@
 	$(PYTHON_EXE) layout/rppd_extblock.py $@
+
+# The top cell reads the other cells' GDS, and layout/ports.py finds where
+# to land on their port labels.
+build/gds/detector.gds: $(filter-out build/gds/detector.gds,$(GDS)) layout/ports.py
+build/gds/detector.gds: export PYTHON_EXE := $(PYTHON_EXE)
 
 signoff: netlist layout
 	signoff run signoff/detector.toml

@@ -8,10 +8,12 @@ read by three readers who had no part in it, and every fault they could show
 with a concrete case is listed below with its fix.
 
 So far the mixer core (mixer_core), the active splitter (splitter), the
-bias generator (bias), the filter (filter) and the output buffer (buffer)
-exist, sized by fog-gauge, each with testbenches of its own, and the chain
-bench (benches/chain.sp) and the noise bench (benches/noise.sp) run them
-wired together. The mixer
+bias generator (bias), the filter (filter), the output buffer (buffer), the
+input termination (termination) and the coupling network (coupling) exist,
+sized by fog-gauge and laid out whole in the detector's top cell
+(detector). The chain bench (benches/chain.sp) and the noise bench
+(benches/noise.sp) run the blocks wired together, and the dc, match, flat,
+law and startup benches run the detector. The mixer
 core bench prints vce_max_v and law_deviation_pct, and the splitter benches
 print the two copy gains, their phase difference, their product across the
 band and vce_max_v. Where a
@@ -67,8 +69,11 @@ the part that will bring their test.
        current under 1 uA with EN low, and the startup bench lowers and
        raises EN with the splitter and mixer core attached and holds every
        HBT to 1.5 V at all three corners after extraction (1.387 V at
-       worst, sign-off run of 2026-12-22). The dc bench with EN low on the
-       whole detector comes with the top cell.
+       worst, sign-off run of 2026-12-22). The dc bench on the whole
+       detector lowers EN after its operating point and holds the supply and
+       EN current to 1 uA 10 us later. It found the buffer's stage-4 mirror
+       gates floating with EN low, holding 72 uA, so switches now pull them
+       and the level shift's input to VSS.
    * - 3
      - The kit's .spiceinit follows $PDK, which is sky130A on these
        machines. A deck with a single HBT then fails to load psp103.osdi
@@ -152,7 +157,9 @@ the part that will bring their test.
      - Minor.
      - flat gets one 40 mV segment, and supply_ma is taken as the largest
        100 ns average.
-     - flat.supply_ma at every corner. It comes with the flatness bench.
+     - benches/flat.sp takes supply_ma as the largest 100 ns average over
+       the 20 mV segments and one 40 mV segment at 4 GHz, and the locked
+       supply_current_signal row holds it at every corner after extraction.
 
    * - 10
      - No bench covers start-up or an EN edge. The dc bench solves
@@ -173,7 +180,13 @@ the part that will bring their test.
        0.2 pF, so it never leads the quad line down, and its pull-up is
        the stronger one. doc/crossings.md has the runs at slow, -40 C and
        fast, 125 C at 2.97 V, where the reference starts but the current
-       leaves its window. The case stays listed for the whole detector.
+       leaves its window. On the whole detector (benches/startup.sp, now
+       with the termination and the 100 pF coupling caps of the source) the
+       1 us ramp takes the splitter HBTs to 3.1 to 3.4 V collector-emitter
+       on the schematic: VCM charges the source's coupling caps through the
+       divider and is still near 0.9 V when VDD reaches 3.3 V. The 100 us
+       ramp holds 1.44 V. The startup_vce row stays open in
+       signoff/pending until VCM is driven harder during start-up.
    * - 11
      - The 200 MHz filter passes enough circuit noise to spoil gain
        recovery, and the transient benches carry no noise. The study deck
@@ -217,8 +230,9 @@ the part that will bring their test.
      - Decides whether the flatness row is met.
      - flatness_db is 20 log10 of the largest over the smallest
        offset-corrected DC output voltage across the five frequencies.
-     - Not built. The flat bench must print it that way, listed as
-       fog-gauge:case:flatness_definition.
+     - benches/flat.sp prints the five offset-corrected readings, and its
+       post step calls dsp::flatness_db, whose test turns 0.225 and 0.180 V
+       into 1.94 dB.
 
    * - 14
      - Eight mismatch samples of the mixer core at typical put the

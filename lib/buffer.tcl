@@ -153,6 +153,7 @@ proc buffer::netlist {design generator} {
     lappend lines {*}[buffer::rppd xr3n {vdd s3n} [dict get $design stage3_load]]
 
     lappend lines "" "* stage 4, flipped followers hold the inputs across R_x, and mirrors copy the current into the loads"
+    lappend lines "* With EN low every device on a mirror gate is off, so switches pull the gate and the level shift's input to vss. A gate left floating holds its charge, and the mirror its load current."
     set shunt_fingers [dict get $design shunt_fingers]
     foreach side {p n} {
         lappend lines [bias::mos_line xg$side [list gx$side s3$side gv$side vss] $n [dict get $design transconductor_follower] 2]
@@ -160,6 +161,8 @@ proc buffer::netlist {design generator} {
         lappend lines [bias::mos_line xgl$side [list vdd gx$side gk$side vss] $n [dict get $design level_shift]]
         lappend lines {*}[buffer::rppd xrg$side [list gk$side gy$side] [dict get $design transconductor_shift]]
         lappend lines [bias::mos_line xgk$side [list gy$side ng vss vss] $n [dict get $design level_shift]]
+        lappend lines [bias::mos_line xgd$side [list gy$side enb vss vss] $n [dict get $design switch_nmos]]
+        lappend lines [bias::mos_line xgz$side [list gx$side enb vss vss] $n [dict get $design switch_nmos]]
         lappend lines [bias::mos_line xgs$side [list gv$side gy$side vss vss] $n [dict get $design transconductor_shunt] $shunt_fingers]
         lappend lines [bias::mos_line xgo$side [list s4$side gy$side vss vss] $n [dict get $design transconductor_shunt] $shunt_fingers]
         lappend lines {*}[buffer::rppd xr4$side [list vdd s4$side] [dict get $design stage4_load]]

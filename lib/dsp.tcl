@@ -61,3 +61,54 @@ proc dsp::phase_deg {first second combined} {
     }
     return [expr {acos($cosine) * 180.0 / acos(-1)}]
 }
+
+# Fit of the detector law over the amplitudes from low to high (inclusive):
+# the exponent n of M = k A^n, and the deviation in percent at the highest
+# amplitude from the square law k A^2 fitted over the same points, both by
+# least squares on logarithms. The readings have their offset taken off.
+proc dsp::law_fit {amplitudes readings low high} {
+    if {[llength $amplitudes] != [llength $readings]} {
+        error "law fit: [llength $amplitudes] amplitudes for [llength $readings] readings"
+    }
+    set xs {}
+    set ys {}
+    set top ""
+    foreach amplitude $amplitudes reading $readings {
+        foreach value [list $amplitude $reading] {
+            if {![dsp::finite $value]} {
+                error "law fit: not a number: $value"
+            }
+        }
+        if {$amplitude < $low * (1 - 1e-9) || $amplitude > $high * (1 + 1e-9)} {
+            continue
+        }
+        if {$amplitude <= 0 || $reading <= 0} {
+            error "law fit: the reading at [format %g $amplitude] V is not positive ($reading)"
+        }
+        lappend xs [expr {log($amplitude)}]
+        lappend ys [expr {log($reading)}]
+        if {$top eq "" || $amplitude > [lindex $top 0]} {
+            set top [list $amplitude $reading]
+        }
+    }
+    set count [llength $xs]
+    if {$count < 2} {
+        error "law fit: $count amplitudes between [format %g $low] and [format %g $high] V, needs two"
+    }
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        error "law fit: the amplitudes are all equal"
+    }
+    set exponent [expr {$sxy / $sxx}]
+    set scale [expr {exp($mean_y - 2.0 * $mean_x)}]
+    lassign $top amplitude reading
+    set deviation [expr {100.0 * ($reading / ($scale * $amplitude ** 2) - 1.0)}]
+    return [dict create exponent $exponent deviation_pct $deviation]
+}

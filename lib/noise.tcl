@@ -466,16 +466,6 @@ proc noise::tail_needed {split corner gain_limit phase_limit fraction spec} {
     return [list $needed $figures]
 }
 
-proc noise::row_limit {root figure} {
-    set config [toml::read [file join $root signoff detector.toml]]
-    foreach row [dict get $config spec] {
-        if {[dict get $row figure] eq $figure && [dict exists $row max] && ![dict exists $row samples]} {
-            return [dict get $row max]
-        }
-    }
-    error "signoff/detector.toml: no row holds $figure to a max"
-}
-
 # The mixer tail from the noise rows: the tail they need at the noise
 # corner in whole tail units, where that is no more than the largest tail
 # the other rules allow
@@ -488,8 +478,8 @@ proc noise::tail_rule {root spec} {
     set fraction [size::positive $spec {mixer noise_fraction}]
     set ceiling [size::positive $spec {mixer tail_max_a}]
     set unit [size::positive $spec {bias tail_unit_a}]
-    set gain_limit [noise::row_limit $root noise.gain_sigma_pct]
-    set phase_limit [noise::row_limit $root noise.phase_sigma_deg]
+    set gain_limit [project::row_limit $root noise.gain_sigma_pct]
+    set phase_limit [project::row_limit $root noise.phase_sigma_deg]
 
     lassign [noise::tail_needed $split $corner $gain_limit $phase_limit $fraction $spec] needed figures
     set most [expr {$unit * floor($ceiling / $unit + 1e-9)}]

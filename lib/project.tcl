@@ -10,6 +10,17 @@ proc project::spec {root} {
     return [toml::read [file join $root spec detector.toml]]
 }
 
+# The max of the sign-off row (not a mismatch row) that holds a figure
+proc project::row_limit {root figure} {
+    set config [toml::read [file join $root signoff detector.toml]]
+    foreach row [dict get $config spec] {
+        if {[dict get $row figure] eq $figure && [dict exists $row max] && ![dict exists $row samples]} {
+            return [dict get $row max]
+        }
+    }
+    error "signoff/detector.toml: no row holds $figure to a max"
+}
+
 proc project::corners {limits} {
     if {![dict exists $limits corner] || ![llength [dict get $limits corner]]} {
         error "the specification names no corners"

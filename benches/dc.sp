@@ -1,0 +1,47 @@
+dc: detector operating point with EN high, then EN low, no input
+
+* The operating point gives the EN-high figures. EN then falls, and the
+* power-down figures are read 10 us later, because the HBT emitters float
+* with the tails off and an operating point at EN low does not converge.
+* The trim pins sit at code 0, so the output common mode is read untrimmed.
+* The power-down current is the supply's and EN's together.
+.include "$ROOT/benches/sizes.inc"
+.param t_fall=100n t_end=10u
+vsup vdd 0 {vdd}
+ven en 0 pwl(0 {vdd} {t_fall} {vdd} {t_fall+10n} 0)
+vsourcep sourcep 0 0
+vsourcen sourcen 0 0
+.include "$ROOT/benches/detector.inc"
+.include "$ROOT/benches/detector_vce.inc"
+.csparam t_end={t_end}
+
+* as in the startup bench: gear, because the floating emitters stall the
+* trapezoidal integrator on the EN edge
+.option method=gear reltol=1e-4
+
+.meas tran power_down_ua avg par('-1e6*(i(vsup)+i(ven))') from={t_end-1u} to={t_end}
+
+.control
+op
+let supply = -1000 * i(vsup)
+let common = (v(outp) + v(outn)) / 2
+let vce = vector(10)
+let vce[0] = v(xdut.lon) - v(xdut.xsplitter.lo_e1)
+let vce[1] = v(xdut.lop) - v(xdut.xsplitter.lo_e2)
+let vce[2] = v(xdut.rfn) - v(xdut.xsplitter.rf_e1)
+let vce[3] = v(xdut.rfp) - v(xdut.xsplitter.rf_e2)
+let vce[4] = v(xdut.mixp) - v(xdut.xmixer.quad_ep)
+let vce[5] = v(xdut.mixn) - v(xdut.xmixer.quad_ep)
+let vce[6] = v(xdut.mixp) - v(xdut.xmixer.quad_en)
+let vce[7] = v(xdut.mixn) - v(xdut.xmixer.quad_en)
+let vce[8] = v(xdut.xmixer.quad_ep) - v(xdut.xmixer.rf_ep)
+let vce[9] = v(xdut.xmixer.quad_en) - v(xdut.xmixer.rf_en)
+let worst = vecmax(vce)
+echo "supply_ma = $&supply"
+echo "output_common_mode_v = $&common"
+echo "vce_enabled_v = $&worst"
+tran 50n $&t_end
+quit
+.endc
+
+.end

@@ -1,0 +1,49 @@
+law: detector DC output against amplitude at 4 GHz, 2.5 to 48 mV
+
+* After the trim search the amplitude steps through zero and eight levels,
+* each held for a segment, and each reading is taken ahead of the output
+* poles at the end of its segment, less the zero reading. The post step
+* (benches/law.tcl) fits the exponent over the law range and the deviation
+* from the fitted square law at its top.
+.include "$ROOT/benches/sizes.inc"
+.param first=20n segment=60n window=5n
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vtone tone 0 4e9
+vamp amp 0 pwl(0 0 {first} 0
++ {first+10p} 2.5m {first+segment} 2.5m
++ {first+segment+10p} 5m {first+2*segment} 5m
++ {first+2*segment+10p} 10m {first+3*segment} 10m
++ {first+3*segment+10p} 15m {first+4*segment} 15m
++ {first+4*segment+10p} 20m {first+5*segment} 20m
++ {first+5*segment+10p} 30m {first+6*segment} 30m
++ {first+6*segment+10p} 40m {first+7*segment} 40m
++ {first+7*segment+10p} 48m {first+8*segment} 48m)
+.include "$ROOT/benches/detector_drive.inc"
+.include "$ROOT/benches/detector.inc"
+.include "$ROOT/benches/detector_vce.inc"
+.option reltol=1e-4
+
+.include "$ROOT/benches/trim_search.inc"
+
+.tran 20p {first+8*segment}
+
+.meas tran step_zero avg par('v(drvp)-v(drvn)') from={first-window} to={first}
+.meas tran step_2500uv avg par('v(drvp)-v(drvn)') from={first+segment-window} to={first+segment}
+.meas tran signal_2500uv param='step_2500uv-step_zero'
+.meas tran step_5000uv avg par('v(drvp)-v(drvn)') from={first+2*segment-window} to={first+2*segment}
+.meas tran signal_5000uv param='step_5000uv-step_zero'
+.meas tran step_10000uv avg par('v(drvp)-v(drvn)') from={first+3*segment-window} to={first+3*segment}
+.meas tran signal_10000uv param='step_10000uv-step_zero'
+.meas tran step_15000uv avg par('v(drvp)-v(drvn)') from={first+4*segment-window} to={first+4*segment}
+.meas tran signal_15000uv param='step_15000uv-step_zero'
+.meas tran step_20000uv avg par('v(drvp)-v(drvn)') from={first+5*segment-window} to={first+5*segment}
+.meas tran signal_20000uv param='step_20000uv-step_zero'
+.meas tran step_30000uv avg par('v(drvp)-v(drvn)') from={first+6*segment-window} to={first+6*segment}
+.meas tran signal_30000uv param='step_30000uv-step_zero'
+.meas tran step_40000uv avg par('v(drvp)-v(drvn)') from={first+7*segment-window} to={first+7*segment}
+.meas tran signal_40000uv param='step_40000uv-step_zero'
+.meas tran step_48000uv avg par('v(drvp)-v(drvn)') from={first+8*segment-window} to={first+8*segment}
+.meas tran signal_48000uv param='step_48000uv-step_zero'
+
+.end

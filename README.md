@@ -6,7 +6,7 @@ The detector is built from an input termination, an active splitter (LO copy gai
 
 ## Status
 
-The mixer core, the active splitter, the bias generator, the filter and the output buffer are sized by fog-gauge and drawn so far. Their sizes and the equations behind them are in doc/sizing.md.
+Every block of the detector is sized by fog-gauge and drawn, each in a layout of its own and all together in the top cell. Their sizes and the equations behind them are in doc/sizing.md.
 
 The mixer core (mixer_core) holds the Gilbert quad and the degenerated lower pair. Its tail is 1.2 mA, the figure that the plan's noise estimate asks for. Each quad device is made of two repeated npn13G2 instances (Nx = 1) and each lower-pair device of four, so that every instance runs at 150 uA. The two rppd degeneration resistors are about 184 ohm and the bench loads 417 ohm, both scaled with the tail so that the law and the load drop stay where they were at 0.8 mA.
 
@@ -54,7 +54,7 @@ The lower line is a plain rppd divider. VCM and the quad line are dividers of VD
 
 With EN low an inverter turns the reference, the tail gate and the divider switches off, and PMOS switches pull VCM and both base lines to VDD. The start-up device is fed from EN and driven by the lower line, so it conducts only while EN is high and the reference is still off, and it draws nothing in power-down. On both EN edges the lower line must move no faster than the quad line, so it carries 1 pF against the quad line's 0.2 pF and its stronger pull-up. VCM carries 2 pF, which keeps the reference's start-up overshoot off the splitter bases.
 
-Its testbench (benches/bias.sp) holds the tails at the voltages that the HBT blocks give them and leaves the lines unloaded. Its rows hold each tail within 25 % of its sized current (0.6, 1.0 and 1.2 mA), each line within 50 mV of the level plan and the power-down current under 1 uA, at all three corners on the extracted netlist. benches/startup.sp wires the bias generator, the splitter and the mixer core as the detector will, with the mixer loads, the input termination and the coupling network supplied by the bench. It ramps VDD from zero in 1 us and in 100 us with EN high, then lowers and raises EN. Its rows hold the largest HBT collector-emitter voltage over the whole run to 1.5 V and the final supply current within 20 % of its typical value. The runs at the two crossings that can stop a start-up are in doc/crossings.md.
+Its testbench (benches/bias.sp) holds the tails at the voltages that the HBT blocks give them and leaves the lines unloaded. Its rows hold each tail within 25 % of its sized current (0.6, 1.0 and 1.2 mA), each line within 50 mV of the level plan and the power-down current under 1 uA, at all three corners on the extracted netlist. The start-up bench now runs on the whole detector (see below). The runs at the two crossings that can stop a start-up, made on bias, splitter and mixer core alone, are in doc/crossings.md.
 
 The filter (filter) turns the mixer's collector currents into voltages and removes the 2f ripple. Its first section is the mixer load itself, an rppd from VDD to each mixer output with a cap_cmim to VSS, so the load and the first pole share one resistor. The second section is an rppd of four times the load's resistance and a cap_cmim. Both sections have a time constant of 0.8 ns (200 MHz), and because the second loads the first, the poles split to 122 and 328 MHz. The 2f ripple at 4 GHz is then 52 dB down.
 
@@ -63,6 +63,23 @@ The filter (filter) turns the mixer's collector currents into voltages and remov
 | vdd, vss | supply of the loads, caps |
 | inp, inn | mixer outputs, loaded by the mixer load |
 | outp, outn | filtered outputs to the buffer |
+
+The input termination (termination) is an rppd of 50 ohm from each input to VCM, 10 um wide for matching, since no DC current flows in it. Three cap_cmim (4 pF) from VCM to VSS hold the common mode of the inputs at RF as well (20 ohm at 2 GHz).
+
+| Port | Description |
+|---|---|
+| inp, inn | detector inputs (RFINP, RFINN) |
+| vcm | common mode from the bias generator |
+| vss | caps and guard ring |
+
+The coupling network (coupling) takes each splitter copy into its mixer port through a cap_cmim and feeds each mixer base from its bias line through an rppd. The cap is sized against the mixer's input capacitance, 40 fF at most by its row, so that it loses 8 % of the copy (460 fF), and the resistor puts the high-pass corner at 40 MHz (8.6 kohm). The top plates face the mixer, so the bottom plates' parasitic loads the splitter.
+
+| Port | Description |
+|---|---|
+| lop, lon, rfp, rfn | splitter copies |
+| mlop, mlon, mrfp, mrfn | mixer ports |
+| vquad, vlower | quad and lower-pair base lines |
+| vss | guard ring |
 
 The output buffer (buffer) takes the filtered mixer output, a few millivolts on a common mode of VDD - 0.25 V, to the ADC's range. It inverts, because the mixer's DC output falls as the signal grows, so a larger signal gives a larger reading. Stage 1 is a degenerated NMOS pair whose loads also take the trim current. Stage 2 has weak-inversion PMOS diodes as loads and an rppd tail, so its gain goes as V_T over the tail's drop and rises with temperature against the quad's 1 / V_T. Stage 3 is a plain NMOS pair. Stage 4 is a linear transconductor: two flipped voltage followers hold stage 3's outputs across one rppd, and NMOS mirrors copy that current into rppd loads, so its gain is a resistor ratio. Each side ends in a flipped voltage follower with a level shift, which drives the output pole (127 kohm of rppd and a 0.25 pF cap_cmim, with the ADC's 1 pF about 1 MHz). The stage currents come from a 200 uA unit of the bias generator (port tail_buf), whose I R rises nearly as T, so the weak-inversion stages keep their gain over temperature.
 
@@ -83,6 +100,20 @@ The trim search (benches/trim_search.inc) is an ngspice control script that a be
 benches/chain.sp wires the bias generator, the splitter, the mixer core, the filter and the buffer as the detector will, with the input termination and the coupling network supplied by the bench and the ADC's 1 pF on the outputs. After the trim search it steps the input through zero, 0.5 A1, 0.5 A2 and 2 A2 at 4 GHz. It prints zero_v, span_v (the 2 A2 reading less the zero reading, both read at drvp and drvn), max_output_v (the largest differential reading at the drivers and the outputs over the run) and vce_max_v. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V, the largest reading to 0.5 V and the collector-emitter voltage to 1.5 V, at the three corners after extraction and in 40 mismatch samples at typical. `make mc` runs the same bench on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a row (`fog-gauge mc`) to char/chain_mc.md, which doc/sizing.md takes in. Its run of 2026-12-22 found an offset sigma of 18.2 mV at the buffer input, signed trim steps with a sigma of 33.3, so the range covers 3.8 sigma rather than the 4.5 of rule 8, and one sample whose operating point did not converge (both open in signoff/pending).
 
 benches/noise.sp runs the same chain after the trim search. It runs .noise across the ADC inputs at the operating point with no signal, from 10 Hz to 10 GHz, and then a transient at 0.5 A1, 0.5 A2, A1 and A2 for the signal levels. Its post step (benches/noise.tcl, with lib/noise.tcl) turns the density into the noise of one reading and of a difference of two, as the test takes them: each reading is the mean of 1000 samples at 10 MS/s, the readings start 102 us apart, and every band above 5 MHz aliases into the samples. It works on the autocorrelation of the noise, so aliasing and flicker noise need no special case. With the signal levels it prints gain_sigma_pct, the 1 sigma error of the recovered gain at a true gain of 0.5, and phase_sigma_deg, that of the phase at the 45 degree step between paths of gain 1.0 and 0.8. Rows hold them to 0.5 % and 0.375 degree, a quarter of the recovery rows. Both are missed by far (see Noise below).
+
+The detector (detector) holds every block above in one layout, wired as netlist/detector.spice, which fog-gauge size writes.
+
+| Port | Description |
+|---|---|
+| vdd, vss | supply, 2.97 to 3.63 V |
+| rfinp, rfinn | test signal, 100 ohm differential, AC-coupled at the source |
+| outp, outn | outputs to the housekeeping ADC |
+| en | enable, 3.3 V CMOS, low powers the block down |
+| trim7 to trim0 | TRIM<7:0>, the offset trim code |
+
+Its testbenches instantiate it as xdut, feed it from {vdd}, drive it from a 100 ohm source through 100 pF coupling caps and load each output with the ADC's 1 pF (benches/detector.inc). benches/dc.sp prints the supply current and the output common mode at the operating point, then lowers EN and prints the power-down current 10 us later. benches/match.sp prints s11_db, the worst differential reflection to 100 ohm from 2 to 6 GHz. benches/flat.sp runs the trim search and then one transient at each of 2, 3, 4, 5 and 6 GHz, zero and 20 mV, with a 40 mV segment at 4 GHz. It prints the offset-corrected reading at each frequency and the largest 100 ns average of the supply current, and its post step (benches/flatness.tcl) gives flatness_db as 20 log10 of the largest over the smallest reading. benches/law.sp steps eight amplitudes from 2.5 to 48 mV at 4 GHz after the trim search, and its post step (benches/law.tcl) fits the exponent n over 5 to 40 mV and the deviation at 40 mV from the square law fitted over the same readings. benches/startup.sp ramps VDD from zero in 1 us and in 100 us, then lowers and raises EN. Every one of them prints vce_max_v.
+
+After extraction (signoff run of 2026-12-23) the detector draws at most 5.15 mA without input and 5.16 mA with 40 mV, matches 100 ohm to -22.4 dB, is flat to 0.63 dB from 2 to 6 GHz, draws 0.11 uA with EN low, and keeps every HBT at or under 1.40 V in the dc, match, flat and law benches. The fitted exponent is 1.997, 1.994 and 2.013 at typical, slow_hot and fast_cold. Three rows are open in signoff/pending. The law deviates by 1.31 % at fast_cold, where it expands. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. One start-up run (slow_hot, 100 us ramp) stops at the rising EN edge. The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The flatness reads 1.10 dB at slow_hot on the schematic against 0.61 dB after extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
 
 Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
 
@@ -150,6 +181,10 @@ The filter is mirror-symmetric about its centre line. Its four rppd resistors si
 
 The buffer stacks a PMOS row, four NMOS rows for the signal path, a resistor row, the output and compensation caps, the trim switches and the trim array. The p and n halves of the signal path are mirror images about the centre line, and the devices that both sides share (bias, tails, the stage 2 tail, R_x and the trim reference) sit on it. The 127 trim units form one array of eight rows of 16 with each group spread through it and a dummy at both ends of every row. The script finds the p and n twins by name and places what the netlist holds, so a change of sizing needs a rebuild but no edit.
 
+The detector's top cell reads the other cells from their GDS and stacks the RF path in one column on the centre line. The termination sits at the top edge, where rfinp and rfinn come in, and below it follow the splitter, the coupling network, the mixer core, the filter and the buffer, whose outputs leave at the bottom edge. The termination is turned over and the splitter flipped, so every cell has its p side left of the line and the n side is wired as the mirror image of the p side. The bias generator stands right of the column. Its lines drop to metal4 lanes in the channel between and cross the gaps between cells on metal3 or metal5. The vdd and vss trunks are 6 um TopMetal2 over the bias spines, with wide straps into the buffer.
+
+Wires that pass over a cell use TopMetal2 (TopMetal1 only in the gaps). At build time layout/ports.py reads the port labels of every cell and picks, for each connection, the nearest place on the port's own metal where the via stack, and the wire out to the cell's edge where there is one, clear the cell's other nets. A resized cell therefore needs a rebuild but no edit. The coupling and filter nodes are taken up from inside their caps' top plates, because a TopVia2 pad on the narrow TopMetal1 tabs leaves notches and comes too near the MIM. Besides the ports, the top cell labels the nets that the benches probe (lop, lon, rfp, rfn, mixp, mixn, drvp and drvn).
+
 The helpers that the cell scripts use (device checks, shapes, stubs, guard rings and the rppd placement) are in layout/common.tcl.
 
 ## Faults
@@ -160,4 +195,4 @@ Each fault is a patch in tests/faults/ that the sign-off command applies to a co
 |---|---|
 | mixer_outputs_short.patch | lvs |
 | trimmed_track_spacing.patch | drc |
-| doubled_tail_width.patch | spec:startup_supply (rebuilt with fog-gauge size) |
+| doubled_tail_width.patch | spec:supply_current (rebuilt with fog-gauge size) |

@@ -30,6 +30,8 @@ The mixer core, the active splitter and the bias generator are sized by the rule
 | 5 | Output pole | R_o = 1 / (2 pi f_o (C_o + C_adc)) | f_o = 1 MHz, C_o = cap_cmim 12.86 um, 0.25 pF, C_adc = 1 pF | R_o = 25 x (w = 2.0 um, l = 39.02 um), 127.3 kohm, 1 % settling = 0.73 us |
 | 5 | Buffer stages | A1 = R_1 / (R_s1 + 1/g_m1), A2 = n V_T / (I_d2 R_s2), A3 = g_m3 R_3, A4 = R_4 / R_x | degeneration = 0.5 kohm, load = 10 kohm, stage2_degeneration = 1.25 kohm, stage3_load = 16.8 kohm, stage4_load = 8.5 kohm, transconductor = 1.67 kohm | A4 = 5.1, stage 2 = weak-inversion PMOS diode loads, so A2 rises with T against the quad's 1 / V_T |
 | 8 | Trim unit | I_u = (VDD - V_SG - V_GS) / R_b x (W/L)_u / (W/L)_d | R_b = 44.0 kohm, (W/L)_u / (W/L)_d = 0.0125 | DAC = TRIM<3:0> binary (1, 2, 4, 8 units), TRIM<6:4> as seven segments of 16 units, TRIM<7> the sign, units = 127 |
+| 6 | Input termination | R_T = 50 ohm a side, C_CM = 1 / (2 pi f_low X_CM) | R_T = 50 ohm, w = 10.0 um, f_low = 2 GHz | rppd = w = 10.0 um, l = 1.65 um, 49.9 ohm, C_CM = 3 x cap_cmim 29.76 um, 4.00 pF, X_CM = 19.9 ohm at 2 GHz |
+| - | Coupling network | C_C = C_in (1 - L) / L, R_B = 1 / (2 pi k f_low C_C) | C_in = 40 fF, L = 0.08, k = 0.02 | C_C = 1 x cap_cmim 17.46 um, 460 fF, R_B = 1 x rppd w = 1.0 um, l = 33.19 um, 8648 ohm, high-pass corner = 40.0 MHz |
 
 ## Law of the core on the schematic
 
