@@ -30,14 +30,12 @@ if {[llength $argv] < 2 || [llength $argv] > 3} {
     puts stderr "usage: tclsh benches/flatness.tcl PREFIX FIGURE ?LOG?"
     exit 2
 }
-if {$log eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "flatness: no LOG given and SIGNOFF_DIR is not set"
-        exit 1
+if {[catch {
+    if {$log eq ""} {
+        set log [file join [project::signoff_dir LOG] run.log]
     }
-    set log [file join $env(SIGNOFF_DIR) run.log]
-}
-if {[catch {flatness $root $prefix $log} result]} {
+    flatness $root $prefix $log
+} result]} {
     puts stderr "flatness: $result"
     exit 1
 }

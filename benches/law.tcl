@@ -44,14 +44,12 @@ if {[llength $argv] > 1} {
     exit 2
 }
 set log [lindex $argv 0]
-if {$log eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "law: no LOG given and SIGNOFF_DIR is not set"
-        exit 1
+if {[catch {
+    if {$log eq ""} {
+        set log [file join [project::signoff_dir LOG] run.log]
     }
-    set log [file join $env(SIGNOFF_DIR) run.log]
-}
-if {[catch {law $root $log} result]} {
+    law $root $log
+} result]} {
     puts stderr "law: $result"
     exit 1
 }

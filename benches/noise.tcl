@@ -15,9 +15,7 @@ foreach library {toml ngspice project dsp noise} {
 
 proc figures {root folder} {
     set spec [project::spec $root]
-    set count [dict get $spec adc samples]
-    set period [expr {1.0 / [dict get $spec adc sample_rate_hz]}]
-    set separation [expr {$count * $period + [dict get $spec adc settling_s]}]
+    lassign [noise::procedure $spec] count period separation
     lassign [dict get $spec signal phase_gains] first second
     set step [dict get $spec signal phase_step_deg]
 
@@ -48,14 +46,12 @@ if {[llength $argv] > 1} {
     exit 2
 }
 set folder [lindex $argv 0]
-if {$folder eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "noise: no FOLDER given and SIGNOFF_DIR is not set"
-        exit 1
+if {[catch {
+    if {$folder eq ""} {
+        set folder [project::signoff_dir FOLDER]
     }
-    set folder $env(SIGNOFF_DIR)
-}
-if {[catch {figures $root $folder} result]} {
+    figures $root $folder
+} result]} {
     puts stderr "noise: $result"
     exit 1
 }

@@ -21,6 +21,14 @@ proc project::row_limit {root figure} {
     error "signoff/detector.toml: no row holds $figure to a max"
 }
 
+# The run folder that signoff hands a bench's post step
+proc project::signoff_dir {argument} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "no $argument given and SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
 proc project::corners {limits} {
     if {![dict exists $limits corner] || ![llength [dict get $limits corner]]} {
         error "the specification names no corners"
