@@ -16,7 +16,7 @@ layout: $(GDS)
 
 # The sizing is rebuilt from the sweep under build/size, and sign-off
 # compares it with the committed files. make sizes renews those.
-TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl lib/bias.tcl lib/filter.tcl lib/buffer.tcl lib/mc.tcl lib/dsp.tcl lib/noise.tcl lib/inputs.tcl lib/detector.tcl spec/detector.toml signoff/detector.limits.toml char/noise_split.csv signoff/detector.toml
+TOOL := bin/fog-gauge lib/toml.tcl lib/ngspice.tcl lib/project.tcl lib/bias.tcl lib/filter.tcl lib/buffer.tcl lib/mc.tcl lib/dsp.tcl lib/noise.tcl lib/inputs.tcl lib/detector.tcl spec/detector.toml signoff/detector.limits.toml char/noise_split.csv char/noise_shares.csv signoff/detector.toml
 netlist: build/size/netlist/mixer_core.spice
 
 build/size/char/npn13g2_ft.csv: $(TOOL) lib/ft.tcl
@@ -73,6 +73,7 @@ mc: netlist
 noise-split: netlist
 	signoff sim benches/noise_sources.toml noise_sources --schematic -j 3 --out build/noise
 	bin/fog-gauge noise build/noise > char/noise_split.csv
+	bin/fog-gauge shares build/noise > char/noise_shares.csv
 	bin/fog-gauge size
 
 clean:

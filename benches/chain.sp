@@ -1,27 +1,23 @@
-chain: bias, splitter, mixer core, filter and buffer, trimmed, at zero, 0.5 A1, 0.5 A2 and 2 A2
+chain: bias, splitter, mixer core, filter and buffer, trimmed, at zero and 2 A2
 
 * A is the amplitude at the inputs, and the step readings are taken ahead of
-* the output poles.
+* the output poles. The rows need only the zero and 2 A2 readings, so the
+* run holds no other amplitude, which keeps it short on the sparse solver.
 .include "$ROOT/benches/sizes.inc"
 .param freq=4e9 first=20n segment=60n window=5n
 
-vamp amp 0 pwl(0 0 {first} 0 {first+10p} {0.5*a1} {first+segment} {0.5*a1} {first+segment+10p} {0.5*a2}
-+ {first+2*segment} {0.5*a2} {first+2*segment+10p} {2*a2} {first+3*segment} {2*a2})
+vamp amp 0 pwl(0 0 {first} 0 {first+10p} {2*a2} {first+segment} {2*a2})
 .include "$ROOT/benches/chain.inc"
 
 .include "$ROOT/benches/trim_search.inc"
 
-.tran 20p {first+3*segment}
+.tran 20p {first+segment}
 
 * step readings over whole carrier periods at the end of each segment
 .meas tran step_zero avg par('v(drvp)-v(drvn)') from={first-window} to={first}
-.meas tran step_a1 avg par('v(drvp)-v(drvn)') from={first+segment-window} to={first+segment}
-.meas tran step_a2 avg par('v(drvp)-v(drvn)') from={first+2*segment-window} to={first+2*segment}
-.meas tran step_top avg par('v(drvp)-v(drvn)') from={first+3*segment-window} to={first+3*segment}
+.meas tran step_top avg par('v(drvp)-v(drvn)') from={first+segment-window} to={first+segment}
 .meas tran span_v param='step_top-step_zero'
 .meas tran input_offset_mv avg par('1000*(v(filtp)-v(filtn))') from={first-window} to={first}
-.meas tran low_mv param='1000*(step_a1-step_zero)'
-.meas tran mid_mv param='1000*(step_a2-step_zero)'
 
 * largest reading at the drivers and at the outputs
 .meas tran drive_high max par('v(drvp)-v(drvn)')
@@ -29,7 +25,7 @@ vamp amp 0 pwl(0 0 {first} 0 {first+10p} {0.5*a1} {first+segment} {0.5*a1} {firs
 .meas tran output_high max par('v(outp)-v(outn)')
 .meas tran output_low min par('v(outp)-v(outn)')
 .meas tran max_output_v param='max(max(abs(drive_high),abs(drive_low)),max(abs(output_high),abs(output_low)))'
-.meas tran common_mode_v avg par('(v(outp)+v(outn))/2') from={first+3*segment-window} to={first+3*segment}
+.meas tran common_mode_v avg par('(v(outp)+v(outn))/2') from={first+segment-window} to={first+segment}
 .meas tran supply_ma avg par('-1000*i(vsup)') from={first-window} to={first}
 
 .end

@@ -25,6 +25,8 @@ vsourcen sourcen 0 0
 op
 let supply = -1000 * i(vsup)
 let common = (v(outp) + v(outn)) / 2
+let mixer_common = (v(xdut.mixp) + v(xdut.mixn)) / 2
+let mixer_drop = v(vdd) - mixer_common
 let vce = vector(10)
 let vce[0] = v(xdut.lon) - v(xdut.xsplitter.lo_e1)
 let vce[1] = v(xdut.lop) - v(xdut.xsplitter.lo_e2)
@@ -39,6 +41,8 @@ let vce[9] = v(xdut.xmixer.quad_en) - v(xdut.xmixer.rf_en)
 let worst = vecmax(vce)
 echo "supply_ma = $&supply"
 echo "output_common_mode_v = $&common"
+echo "mixer_common_mode_v = $&mixer_common"
+echo "mixer_drop_v = $&mixer_drop"
 echo "vce_enabled_v = $&worst"
 tran 50n $&t_end
 quit

@@ -43,6 +43,13 @@ vamp amp 0 pwl(0 0 {first} 0
 .meas tran signal_30000uv param='step_30000uv-step_zero'
 .meas tran step_40000uv avg par('v(drvp)-v(drvn)') from={first+7*segment-window} to={first+7*segment}
 .meas tran signal_40000uv param='step_40000uv-step_zero'
+.meas tran mixer_zero avg par('v(xdut.mixn)-v(xdut.mixp)') from={first-window} to={first}
+.meas tran mixer_2500uv avg par('v(xdut.mixn)-v(xdut.mixp)') from={first+segment-window} to={first+segment}
+.meas tran mixer_5000uv avg par('v(xdut.mixn)-v(xdut.mixp)') from={first+2*segment-window} to={first+2*segment}
+.meas tran mixer_40000uv avg par('v(xdut.mixn)-v(xdut.mixp)') from={first+7*segment-window} to={first+7*segment}
+.meas tran conversion_40mv_mv param='1000*(mixer_40000uv-mixer_zero)'
+.meas tran conversion_5mv_mv param='1000*(mixer_5000uv-mixer_zero)'
+.meas tran conversion_2500uv_mv param='1000*(mixer_2500uv-mixer_zero)'
 .meas tran step_48000uv avg par('v(drvp)-v(drvn)') from={first+8*segment-window} to={first+8*segment}
 .meas tran signal_48000uv param='step_48000uv-step_zero'
 

@@ -29,6 +29,15 @@ rows 16 to 20 from one more reading of the plan after it took in rows 10 to
 with the filter, the buffer and the chain bench. The others stand as the plan states them, with
 the part that will bring their test.
 
+Rows 21 to 25 come from a reading of the plan after the first whole
+detector, which missed the noise rows by four times at slow_hot, the law
+row at fast_cold and the start-up row on the 1 us ramp, and took 215 CPU
+minutes of CI without any recovery row. The reader worked the cases with
+short calculations, and row 22 was then measured here on the schematic
+buffer. Rows 21 and 25 are taken up by the rsil mixer loads and the
+smaller A1 (issue 17), and the others name the issue that will bring their
+test.
+
 .. list-table::
    :header-rows: 1
    :widths: 3 32 10 27 28
@@ -317,14 +326,18 @@ the part that will bring their test.
      - The span of at least 0.3 V is set at slow_hot, recover prints span_v
        and max_output_v at every corner, and one buffer stage has a gain
        that rises with absolute temperature.
-     - With the rppd loads of the filter the chain's conversion varies 2.2
-       times from slow_hot to fast_cold. Stage 2 of the buffer has
-       weak-inversion diode loads and a resistor tail, and its gain rises
-       by 1.24 times from typical to slow_hot, which leaves the whole buffer
-       1.1 times higher at slow_hot. chain.span_v (at least 0.3 V) and
-       chain.max_output_v (at most 0.5 V) hold at all three corners after
-       extraction. recover.span_v and recover.max_output_v come with the
-       recover bench.
+     - With rppd loads the chain's conversion varied 2.2 times from
+       slow_hot to fast_cold, and stage 2 of the buffer, whose gain rises
+       with temperature, made up part of it. The mixer loads are now rsil,
+       whose temperature coefficient nearly cancels the quad's 1/VT (row
+       25), so the chain's span after extraction is 0.393, 0.419 and
+       0.368 V at typical, slow_hot and fast_cold (signoff sim of the
+       chain bench, 2026-12-23), against 0.419, 0.343 and 0.510 V with
+       rppd loads.
+       chain.span_v (at least 0.3 V) and chain.max_output_v (at most
+       0.5 V) hold at all three corners after extraction.
+       recover.span_v and recover.max_output_v come with the recover
+       bench.
    * - 19
      - A follower of about 400 ohm that drives 32 kohm and 4 pF reads 1.24 %
        of an unsettled step low. 13 ns into the short 2 A2 step about 90 %
@@ -351,6 +364,92 @@ the part that will bring their test.
        which is the run that the settling row reads.
      - Not built. make budget and the CI wall time in each closing note
        come with the recover bench.
+   * - 21
+     - The law row reads the deviation at 40 mV from a square law fitted
+       over 5 to 40 mV, and a fitted residual does not bound the phase
+       error. At -40 C a tanh quad at x_quad = 0.15 with a lower pair of
+       F = 5 deviates 0.67 % from n = 2 at 40 mV but only 0.20 % from the
+       fitted law. Driving the quad twice as hard gives 2.30 % from n = 2
+       and 1.93 degrees at the 45 degree step, while a fitted row still
+       passes. The signal therefore cannot simply be doubled for the noise
+       rows.
+     - Breaks phase_recovery at fast_cold and leaves the noise rows short.
+     - law_deviation_pct becomes the deviation from n = 2 at 40 mV with
+       the scale from the smallest amplitudes. x_quad and F are chosen at
+       fast_cold and slow_hot, for about 1.5 times the signal under a 1 %
+       deviation. A1 becomes A2 / 4, which the method allows because the
+       ratio of the two amplitudes need not be known, so every difference
+       of two readings grows by 1.25 times. The mixer tail takes what the
+       current reserve allows, and if the noise rows are still missed the
+       datasheet gives the number of reading pairs to average.
+     - A1 is 5 mV in the design table (issue 17), and every bench takes it
+       from there. The law bench still reads against a fitted square law,
+       and x_quad and F are not chosen anew yet, both listed in
+       signoff/pending as fog-gauge:case:law_reading.
+       recover.phase_error_deg at fast_cold and slow_hot comes with the
+       recover bench (issue 20).
+   * - 22
+     - The instance caps first planned (160 MOS fingers and 80 resistor
+       segments) cannot reach 3 ms a time step. The first whole detector
+       took 12.7 ms a step with 538 MOS fingers and 126 rppd segments,
+       about 19 to 24 us for each, so the caps alone still cost 3.8 to
+       4.8 ms a step and the bench lines grow to 111 to 135 CPU minutes.
+     - Breaks the 60 minute CI limit on two cores.
+     - Measured before the fix: merging the 127 trim units of the
+       schematic buffer into 11 devices of the summed widths cut a chain
+       run at typical from 56.0 to 33.9 CPU seconds, about 19 us a step
+       for each MOS instance removed, while merging the output pole's 50
+       rppd segments into two changed nothing that could be measured. The
+       cap is 140 MOS fingers in the whole detector, and a whole-detector
+       transient on the R and C extraction may cost at most 3.5 ms a step.
+     - Not built. The netlists hold 515 MOS fingers today. The buffer
+       redraw (issue 18) and the finger-count test, the R and C
+       extraction of every cell and make budget (issue 19) will bring it.
+   * - 23
+     - The output short's gain entry reruns recover at three corners and
+       three frequencies, about 1350 CPU seconds with the long step at
+       2 GHz, against a faults line of 15 CPU minutes.
+     - Breaks the 60 minute CI limit.
+     - The gain entry names a project row, gain_recovery_point, on
+       recover.gain_error_pct at typical and 4 GHz with the locked row's
+       2 %, which is one run of about 80 s. The locked row still runs at
+       every point in the spec check.
+     - Not built. It comes with the recover bench (issue 20), and
+       fog-gauge:fault:short_gain_recovery stays in signoff/pending until
+       then.
+   * - 24
+     - The pull-ups are released when the reference starts, which on a
+       1 us ramp to 3.63 V is near 1.5 to 2.5 V. VCM must then follow the
+       source's 200 pF at up to 3.6 V/us, 0.3 to 0.7 mA, and a 0.1 mA
+       driver leaves the splitter at 1.8 to 3.2 V collector-emitter.
+     - Breaks the 1.5 V row in the startup bench.
+     - The pull-ups are held until VDD has been above 2.8 V for about
+       5 us, a class-AB VCM driver sources at least 0.7 mA, the guarantee
+       is stated for 2 x 100 pF, and a 10 us ramp joins the startup bench.
+     - Not built (issue 21). The startup bench on the extracted detector
+       reads 2.87 to 3.35 V on the 1 us ramp (signoff run of 2026-12-23),
+       listed as detector:spec:startup_vce.
+   * - 25
+     - Neither material keeps the plan's premises for the mixer tail once
+       the loads are rsil. An rsil tail runs 1.33 times typical at
+       fast_cold (6.43 mA of supply once the tail takes the reserve) and
+       0.73 times at slow_hot, where the lower pair keeps only 0.565 of its
+       fast_cold range. An rppd tail leaves the load drop swinging from
+       0.198 to 0.326 V, which puts the fast_cold quad near 1.45 V in
+       benches.
+     - Breaks supply_current, or the law at slow_hot, or the VCE margin.
+     - The mixer tail's R is rppd, and the level plan takes the 0.20 to
+       0.33 V swing of the drop. x_quad and F are sized at both extreme
+       corners, and the current budget gives each tail its own spread.
+     - The mixer loads are rsil (issue 17). fog-gauge size writes the drop
+       with a constant tail, 198, 250 and 326 mV at -40, 27 and 125 C,
+       into doc/sizing.md, and the dc bench prints the mixer outputs'
+       common mode. With today's beta-multiplier tail the drop on the
+       schematic is 0.165, 0.242 and 0.397 V at fast_cold, typical and
+       slow_hot, and the quads stay at 1.31 V collector-emitter at
+       fast_cold and 1.00 V at slow_hot, under the lower pair's 1.38 V.
+       The supply_current and VCE rows at fast_cold hold after extraction.
+       The V/R tails with an rppd R come with issue 21.
 
 The readers found the arithmetic of the EN-high level plan sound and
 conservative, because the real VBE near 0.17 mA per emitter is 0.72, 0.82 and

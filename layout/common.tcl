@@ -145,14 +145,16 @@ proc ring {x1 y1 x2 y2} {
     frame [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}] 0.46 m1
 }
 
-# One rppd from Magic's generator, centred on x with its edge at y. The
-# outline that Magic reports is the poly, and the generator puts metal2 on
-# each head, 0.37 um tall and reaching 0.005 um inside that outline.
-# Direction -1 hangs the resistor below y, +1 stands it above. Returns the
-# centres of the head nearer y and of the far head.
-proc place_rppd {name w l x y direction} {
+# One rppd or rsil from Magic's generator, centred on x with its edge at y.
+# The outline that Magic reports is the poly, and the generator puts metal2
+# on each head, 0.37 um tall on an rppd and 0.29 um on an rsil, reaching
+# 0.005 um inside that outline. Direction -1 hangs the resistor below y, +1
+# stands it above. Returns the centres of the head nearer y and of the far
+# head.
+proc place_resistor {model name w l x y direction} {
+    set head [dict get {rppd 0.37 rsil 0.29} $model]
     box [snap $x] [snap $y] [snap $x] [snap $y]
-    magic::gencell sg13g2::rppd $name w $w l $l nx 1 guard 0 bar 0
+    magic::gencell sg13g2::$model $name w $w l $l nx 1 guard 0 bar 0
     select cell $name
     set bounds [box values]
     set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
@@ -160,13 +162,17 @@ proc place_rppd {name w l x y direction} {
     set bottom [expr {$direction < 0 ? $y - $height : $y}]
     move to [snap [expr {$x - $width / 2.0}]] [snap $bottom]
     select clear
-    set inset [expr {0.005 + 0.37 / 2.0}]
+    set inset [expr {0.005 + $head / 2.0}]
     set low [expr {$bottom + $inset}]
     set high [expr {$bottom + $height - $inset}]
     if {$direction < 0} {
         return [list $high $low]
     }
     return [list $low $high]
+}
+
+proc place_rppd {name w l x y direction} {
+    place_resistor rppd $name $w $l $x $y $direction
 }
 
 # One cap_cmim from Magic's generator, centred on x and y. The cell's

@@ -29,9 +29,9 @@ set roles {
 set found [match_roles filter $devices $roles]
 
 set sizes [dict create]
-foreach {left right} {load_p load_n series_p series_n} {
-    set size [rppd_size filter $left [dict get $found $left]]
-    if {[rppd_size filter $right [dict get $found $right]] ne $size} {
+foreach {left right model} {load_p load_n rsil series_p series_n rppd} {
+    set size [device_size filter $left [dict get $found $left] $model]
+    if {[device_size filter $right [dict get $found $right] $model] ne $size} {
         error "filter layout: $left and $right differ"
     }
     dict set sizes $left $size
@@ -138,7 +138,7 @@ proc riser {x y_from y_to plate_centre} {
 set extremes {}
 foreach side {p n} sign {-1 1} {
     set x [expr {$sign * $resistor_x}]
-    lassign [place_rppd load_$side $load_w $load_l $x [expr {$junction_y - $head_inset}] 1] load_head supply_y
+    lassign [place_resistor rsil load_$side $load_w $load_l $x [expr {$junction_y - $head_inset}] 1] load_head supply_y
     set series_top [expr {$junction_y - $head_inset - $stack_gap}]
     lassign [place_rppd series_$side $series_w $series_l $x $series_top -1] series_head out_y
     lappend extremes $supply_y $out_y

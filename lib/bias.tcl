@@ -38,7 +38,7 @@ proc bias::reference_deck {header table ohms kit} {
     set k [bias::count $table {bias reference_k}]
     set width [size::positive $table {bias resistor_width_um}]
     set grid [size::positive $table {rppd grid_um}]
-    set length [size::rppd_length $kit $ohms $width $grid]
+    set length [size::resistor_length $kit $ohms $width $grid]
     set lines [list "beta-multiplier reference alone" $header "vsup vdd 0 {vdd}"]
     lappend lines [bias::mos_line xm1 {g g 0 0} sg13_hv_nmos $nmos]
     for {set index 1} {$index <= $k} {incr index} {
@@ -137,7 +137,7 @@ proc bias::divider {line slope drop sink} {
 proc bias::segments {kit ohms width grid longest} {
     set count 1
     while 1 {
-        set length [size::rppd_length $kit [expr {$ohms / $count}] $width $grid]
+        set length [size::resistor_length $kit [expr {$ohms / $count}] $width $grid]
         if {$length <= $longest} {
             return [list $count $length]
         }
@@ -190,7 +190,7 @@ proc bias::design {corners table sizes kit runs} {
     if {!$found} {
         error "rule 7: no reference resistor gives [format %g [expr {$target * 1e6}]] uA within 12 runs"
     }
-    set reference_length [size::rppd_length $kit $ohms $width $grid]
+    set reference_length [size::resistor_length $kit $ohms $width $grid]
     dict set bias reference [list $width $reference_length]
     set copies [expr {int(round($unit / $target))}]
     dict set bias copies $copies

@@ -14,7 +14,7 @@ proc buffer::resistor {kit table name ohms} {
     set grid [size::positive $table {rppd grid_um}]
     set longest [size::positive $table {bias resistor_segment_um}]
     lassign [bias::segments $kit $ohms $width $grid $longest] pieces length
-    return [list $width $length [expr {$pieces * [size::rppd_ohms $kit $width $length]}] $pieces]
+    return [list $width $length [expr {$pieces * [size::resistor_ohms $kit $width $length]}] $pieces]
 }
 
 # Segment j of the upper bits is on when TRIM<6:4> >= j. Each entry is the

@@ -1,6 +1,6 @@
 # Sizing of the low-pass filter between the mixer and the buffer. Its first
-# section is the mixer load itself with a cap_cmim to VSS, so the load and
-# the first pole come from one rppd, and a second rppd and cap_cmim follow.
+# section is the mixer load itself, an rsil with a cap_cmim to VSS, and an
+# rppd and a cap_cmim follow.
 
 namespace eval filter {}
 
@@ -31,12 +31,13 @@ proc filter::design {spec sizes kit} {
     # both sections get the time constant of the pole
     set tau [expr {1.0 / (2.0 * acos(-1) * $pole)}]
     set load [dict get $sizes mixer load]
-    set load_length [size::rppd_length $kit $load $load_width $grid]
-    set load_drawn [size::rppd_ohms $kit $load_width $load_length]
+    set rsil [dict get $kit rsil]
+    set load_length [size::resistor_length $rsil $load $load_width $grid]
+    set load_drawn [size::resistor_ohms $rsil $load_width $load_length]
     set first [size::cmim_split $cmim [expr {$tau / $load_drawn}] $grid $largest]
     set series [expr {$ratio * $load_drawn}]
-    set series_length [size::rppd_length $kit $series $width $grid]
-    set series_drawn [size::rppd_ohms $kit $width $series_length]
+    set series_length [size::resistor_length $kit $series $width $grid]
+    set series_drawn [size::resistor_ohms $kit $width $series_length]
     set second [size::cmim_split $cmim [expr {$tau / $series_drawn}] $grid $largest]
 
     # The second section loads the first, so the two poles split. They are
@@ -47,7 +48,21 @@ proc filter::design {spec sizes kit} {
     set c2 [expr {$count2 * [size::cmim_farads $cmim $side2]}]
     lassign [filter::poles $load_drawn $c1 $series_drawn $c2] low_hz high_hz
 
+    # The rsil's temperature coefficient nearly cancels the quad's 1/VT, so
+    # the conversion stays put, while the drop moves with it.
+    set tail [dict get $sizes mixer tail]
+    set tc1 [dict get $rsil tc1]
+    set drops {}
+    foreach temp {-40 27 125} {
+        lappend drops "[format %.0f [expr {1e3 * $tail / 2.0 * $load_drawn * (1.0 + $tc1 * ($temp - 27.0))}]] mV at $temp C"
+    }
     set steps {}
+    lappend steps [list 5 "Mixer loads" "l = (R_L - 2 r_head / w) (w + dw) / R_sh, drop = R_L (1 + tc1 (T - 27 C)) I_tail / 2" \
+        [list R_L "[format %.1f $load] ohm" "R_sh (rsil, res_typ)" "[format %g [dict get $rsil rsh]] ohm" \
+            r_head "[format %g [dict get $rsil head]] ohm um" dw "[format %g [dict get $rsil widening]] um" \
+            tc1 "[format %.0f [expr {$tc1 * 1e6}]] ppm/K" w "$load_width um"] \
+        [list rsil "w = $load_width um, l = $load_length um, [format %.1f $load_drawn] ohm" \
+            drop [join $drops ", "]]]
     lappend steps [list 5 "Filter sections" "C1 = 1 / (2 pi f_f R_L), R2 = n R_L, C2 = 1 / (2 pi f_f R2)" \
         [list f_f "[format %g [expr {$pole / 1e6}]] MHz" R_L "[format %.1f $load_drawn] ohm" n $ratio] \
         [list C1 "$count1 x cap_cmim $side1 um, [format %.0f [expr {$c1 * 1e15}]] fF" \
@@ -66,7 +81,7 @@ proc filter::netlist {filter generator} {
     lappend lines ".subckt filter vdd vss inp inn outp outn"
     foreach side {p n} {
         lappend lines "" "* side $side"
-        lappend lines [size::rppd_line xrl_$side [list vdd in$side vss] [dict get $filter load]]
+        lappend lines [size::resistor_line xrl_$side [list vdd in$side vss] rsil [dict get $filter load]]
         lassign [dict get $filter first] count side1
         for {set index 1} {$index <= $count} {incr index} {
             lappend lines "xc1${side}_$index in$side vss cap_cmim w=[format %g $side1]u l=[format %g $side1]u"

@@ -14,8 +14,8 @@ proc inputs::termination {spec kit} {
     set low_hz [size::positive $spec {band low_hz}]
     set cmim [dict get $kit cmim]
 
-    set length [size::rppd_length $kit $ohms $width $grid]
-    set drawn [size::rppd_ohms $kit $width $length]
+    set length [size::resistor_length $kit $ohms $width $grid]
+    set drawn [size::resistor_ohms $kit $width $length]
     lassign [size::cmim_split $cmim $farads $grid $largest] count side
     set total [expr {$count * [size::cmim_farads $cmim $side]}]
     set reactance [expr {1.0 / (2.0 * acos(-1) * $low_hz * $total)}]
@@ -64,7 +64,7 @@ proc inputs::coupling {spec kit input} {
     set ohms [expr {1.0 / (2.0 * acos(-1) * $margin * $low_hz * $farads)}]
     set segments [bias::segments $kit $ohms $width $grid $longest]
     lassign $segments pieces length
-    set drawn [expr {$pieces * [size::rppd_ohms $kit $width $length]}]
+    set drawn [expr {$pieces * [size::resistor_ohms $kit $width $length]}]
     set corner [expr {1.0 / (2.0 * acos(-1) * $drawn * $farads)}]
 
     set steps {}

@@ -339,6 +339,99 @@ proc noise::group_variances {frequencies totals weights groups} {
     return $result
 }
 
+# The device that an output noise vector belongs to: the kit subcircuit
+# instance whose inner element it names (onoise_q.xmixer.xq1_1.qnpn13g2 and
+# onoise_r.xmixer.xq1_1.rsub both belong to xmixer.xq1_1), or an element of
+# the bench itself (onoise_rtermp)
+proc noise::device_of {name} {
+    if {![regexp {^onoise_(.+)$} $name -> rest]} {
+        error "noise vector $name is not an output noise"
+    }
+    set parts [split $rest .]
+    if {[llength $parts] == 1} {
+        return $rest
+    }
+    if {[llength $parts] < 3} {
+        error "noise vector $name names no instance"
+    }
+    return [join [lrange $parts 1 end-1] .]
+}
+
+# The netlists' devices by instance path: repeated instances of one model,
+# nodes and size are one device, as fog-gauge devices lists them. Returns a
+# dict from each instance path (xbuffer.xm1p) to {device instances model
+# size}, where device is the path of the first instance.
+proc noise::device_table {folder top} {
+    set table [dict create]
+    foreach cell [dict get [netlist::read_subckt [file join $folder $top.spice] $top] instances] {
+        set path [string tolower [dict get $cell name]]
+        set model [dict get $cell model]
+        foreach device [netlist::devices [netlist::read_subckt [file join $folder $model.spice] $model]] {
+            set params [dict get $device params]
+            set size {}
+            set keys [lsort [dict keys $params]]
+            set first [lmap key {w l} {if {$key ni $keys} continue; set key}]
+            foreach key [concat $first [lsearch -all -inline -not -regexp $keys {^(w|l)$}]] {
+                set value [dict get $params $key]
+                if {$key in {w l le we}} {
+                    lappend size "$key=[format %g [expr {$value * 1e6}]]u"
+                } else {
+                    lappend size "$key=[format %g $value]"
+                }
+            }
+            set size [join $size]
+            set names [lmap name [dict get $device names] {string tolower $name}]
+            set entry [list $path.[lindex $names 0] [llength $names] [dict get $device model] $size]
+            foreach name $names {
+                dict set table $path.$name $entry
+            }
+        }
+    }
+    return $table
+}
+
+# Each device's share of the difference noise, largest first, as rows of
+# {device instances model size uv percent}. Vectors of one device are summed
+# and an element missing from the table is the bench's own. The shares must
+# add up to the whole output's variance within 1 %. Shares that agree to
+# the four digits that the table prints keep the order of their names, so
+# a rerun that moves the last digits leaves the table as it was.
+proc noise::device_shares {frequencies totals weights whole table} {
+    set variances [dict create]
+    set entries [dict create]
+    dict for {name psd} $totals {
+        set path [noise::device_of $name]
+        if {[dict exists $table $path]} {
+            set entry [dict get $table $path]
+        } else {
+            set entry [list $path 1 bench ""]
+        }
+        set device [lindex $entry 0]
+        dict set entries $device $entry
+        if {![dict exists $variances $device]} {
+            dict set variances $device 0.0
+        }
+        dict set variances $device [expr {[dict get $variances $device] + [noise::variance [list $frequencies $psd] $weights]}]
+    }
+    if {![dict size $variances]} {
+        error "noise shares: no device noise"
+    }
+    if {$whole <= 0} {
+        error "noise shares: the whole output noise is not positive"
+    }
+    set sum [tcl::mathop::+ {*}[dict values $variances]]
+    if {abs($sum / $whole - 1.0) > 0.01} {
+        error "noise shares: the devices sum to [format %.4g $sum] V^2 against [format %.4g $whole] V^2 for the whole output"
+    }
+    set rows {}
+    dict for {device variance} $variances {
+        lassign [dict get $entries $device] - count model size
+        lappend rows [list $device $count $model $size [expr {1e6 * sqrt(max(0.0, $variance))}] [expr {100.0 * $variance / $whole}]]
+    }
+    set keyed [lmap row [lsort -index 0 $rows] {linsert $row end [format %.4g [lindex $row 5]]}]
+    return [lmap row [lsort -real -decreasing -index 6 $keyed] {lrange $row 0 5}]
+}
+
 # Procedure constants from the design table
 proc noise::procedure {spec} {
     set count [dict get $spec adc samples]
@@ -350,9 +443,9 @@ proc noise::procedure {spec} {
 # The split of the difference noise at each corner of a run folder of the
 # noise_sources bench: the mixer core, whose shot noise falls against the
 # signal as the tail grows, and the rest. The filter stays in the rest,
-# because its rppd flicker noise does not fall with the tail: a load keeps
-# its I R at the drop while its area shrinks. Rows are {corner half_mv
-# unit_mv mixer_uv other_uv}.
+# because the flicker noise of its resistors does not fall with the tail:
+# a load keeps its I R at the drop while its area shrinks. Rows are
+# {corner half_mv unit_mv mixer_uv other_uv}.
 proc noise::split_runs {folder corners spec} {
     lassign [noise::procedure $spec] count period separation
     set rows {}
@@ -379,6 +472,96 @@ proc noise::split_runs {folder corners spec} {
     return $rows
 }
 
+# Device shares at the typical and the noise corner of a run folder of the
+# noise_sources bench. Returns a dict from corner to its rows.
+proc noise::share_runs {folder corners spec table} {
+    lassign [noise::procedure $spec] count period separation
+    set result [dict create]
+    foreach name [list typical [dict get $spec mixer noise_corner]] {
+        size::corner $corners $name
+        set run [file join $folder spec noise_sources $name]
+        lassign [noise::read_raw [file join $run noise_sources.raw]] frequencies totals
+        set weights [noise::difference_weights $frequencies $count $period $separation]
+        set whole [noise::difference_variance [noise::read_table [file join $run noise_density]] $count $period $separation]
+        dict set result $name [noise::device_shares $frequencies $totals $weights $whole $table]
+    }
+    return $result
+}
+
+set noise::shares_header "corner,device,instances,model,size,difference_uv,share_pct"
+
+# Lines of a table that make noise-split writes
+proc noise::noise_lines {path} {
+    if {![file exists $path]} {
+        error "$path does not exist: run make noise-split"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    return $lines
+}
+
+proc noise::write_shares {shares generator} {
+    set lines [list "# $generator" $noise::shares_header]
+    dict for {corner rows} $shares {
+        foreach row $rows {
+            lassign $row device count model size uv percent
+            lappend lines [format "%s,%s,%d,%s,%s,%.4g,%.4g" $corner $device $count $model $size $uv $percent]
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc noise::read_shares {path} {
+    set lines [noise::noise_lines $path]
+    set header 0
+    set shares [dict create]
+    foreach line $lines {
+        if {[string match #* $line]} {
+            continue
+        }
+        if {$line eq $noise::shares_header} {
+            set header 1
+            continue
+        }
+        set fields [split $line ,]
+        if {!$header || [llength $fields] != 7} {
+            error "$path: not a noise share row: $line"
+        }
+        lassign $fields corner device count model size uv percent
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$path: not an instance count: $count"
+        }
+        foreach value [list $uv $percent] {
+            if {![string is double -strict $value] || $value < 0} {
+                error "$path: not a share: $value"
+            }
+        }
+        dict lappend shares $corner [list $device $count $model $size $uv $percent]
+    }
+    if {![dict size $shares]} {
+        error "$path: no rows"
+    }
+    return $shares
+}
+
+# The largest shares at one corner, for doc/sizing.md
+proc noise::shares_section {shares corner count} {
+    if {![dict exists $shares $corner]} {
+        error "noise shares: no rows for $corner"
+    }
+    set rows [dict get $shares $corner]
+    set total [expr {sqrt([tcl::mathop::+ {*}[lmap row $rows {expr {[lindex $row 4] ** 2}}]])}]
+    set lines [list "" "## Noise shares at $corner" ""]
+    lappend lines "make noise-split also writes every device's share of the difference noise at typical and at $corner to char/noise_shares.csv, largest first. A device is a set of repeated instances of one model, size and nodes, named by its first instance, and a kit model's inner elements count with it. The $count largest at $corner, of [format %.1f $total] uV in all, are:" ""
+    lappend lines "| Device | Instances | Model | Size | Difference noise | Share |" "|---|---|---|---|---|---|"
+    foreach row [lrange $rows 0 [expr {$count - 1}]] {
+        lassign $row device instances model size uv percent
+        lappend lines [format "| %s | %d | %s | %s | %.1f uV | %.1f %% |" $device $instances $model $size $uv $percent]
+    }
+    return [join $lines \n]\n
+}
+
 proc noise::write_split {rows tail generator} {
     set lines [list "# $generator" "# mixer tail $tail A" "corner,half_mv,unit_mv,mixer_uv,other_uv"]
     foreach row $rows {
@@ -389,12 +572,7 @@ proc noise::write_split {rows tail generator} {
 }
 
 proc noise::read_split {path} {
-    if {![file exists $path]} {
-        error "$path does not exist: run make noise-split"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [noise::noise_lines $path]
     set tail ""
     set rows {}
     set header 0
@@ -537,7 +715,7 @@ proc noise::section {rule} {
     set ma [list apply {{amps} {format %g [expr {$amps * 1e3}]}}]
 
     set lines [list "" "## Mixer tail from the noise rows" ""]
-    lappend lines "The noise bench (benches/noise.sp) turns the output noise at the ADC inputs into the sigma of a difference of two readings as the test takes them. make noise-split runs it on the schematic with every device's noise written out, and char/noise_split.csv holds the part from the mixer core and the rest, at a [{*}$ma $tail] mA tail. The mixer load scales as 1/I_tail, so the signal at the mixer output stays put while the core's shot noise falls as the square root of the tail. The filter stays in the rest, because its rppd flicker noise does not fall with the tail (a load keeps its I R at the drop while its area shrinks). At a tail I"
+    lappend lines "The noise bench (benches/noise.sp) turns the output noise at the ADC inputs into the sigma of a difference of two readings as the test takes them. make noise-split runs it on the schematic with every device's noise written out, and char/noise_split.csv holds the part from the mixer core and the rest, at a [{*}$ma $tail] mA tail. The mixer load scales as 1/I_tail, so the signal at the mixer output stays put while the core's shot noise falls as the square root of the tail. The filter stays in the rest, because the flicker noise of its resistors does not fall with the tail (a load keeps its I R at the drop while its area shrinks). At a tail I"
     lappend lines "" "    sigma(I)^2 = sigma_mixer^2 * I_split / I + sigma_rest^2" ""
     lappend lines "and each sigma is aimed at [format %g $fraction] of its row ([format %g $gain_limit] % of gain, [format %g $phase_limit] degree of phase) at $corner. The largest tail that the other rules allow is [{*}$ma $ceiling] mA."
     lappend lines ""

@@ -46,38 +46,45 @@ proc size::kit_texts {args} {
     }]
 }
 
-# rppd sheet and head resistance, read from the kit's model files
-proc size::rppd_kit {models} {
+# Sheet, head and widening of a poly resistor (rppd or rsil), and its
+# first-order temperature coefficient, read from the kit's model files
+proc size::resistor_kit {models model} {
     set corners [file join $models cornerRES.lib]
-    set model [file join $models resistors_mod.lib]
-    lassign [size::kit_texts $corners $model] corner_text model_text
-    if {![regexp {(?s)\.LIB res_typ\s.*?rsh_rppd\s*=\s*([0-9.eE+-]+).*?\.ENDL res_typ} $corner_text -> rsh]} {
-        error "$corners: no rsh_rppd in section res_typ"
+    set library [file join $models resistors_mod.lib]
+    lassign [size::kit_texts $corners $library] corner_text model_text
+    if {![regexp "(?s)\\.LIB res_typ\\s.*?rsh_$model\\s*=\\s*(\[0-9.eE+-\]+).*?\\.ENDL res_typ" $corner_text -> rsh]} {
+        error "$corners: no rsh_$model in section res_typ"
     }
-    if {![regexp {(?s)\.subckt rppd .*?\.ends} $model_text body]} {
-        error "$model: no subcircuit rppd"
+    if {![regexp "(?s)\\.subckt $model .*?\\.ends" $model_text body]} {
+        error "$library: no subcircuit $model"
     }
     if {![regexp {rzspec\s*=\s*([0-9.eE+-]+)} $body -> rzspec]
-            || ![regexp {weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)} $body -> widening]} {
-        error "$model: rppd has no rzspec or weff"
+            || ![regexp {weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)} $body -> widening]
+            || ![regexp {\+tc1\s*=\s*([0-9.eE+-]+)} $body -> tc1]} {
+        error "$library: $model has no rzspec, weff or tc1"
     }
-    return [dict create rsh $rsh head [expr {$rzspec * 1e6}] widening [expr {$widening * 1e6}]]
+    return [dict create model $model rsh $rsh head [expr {$rzspec * 1e6}] \
+        widening [expr {$widening * 1e6}] tc1 $tc1]
 }
 
-# rppd resistance in ohm for w and l in um
-proc size::rppd_ohms {kit w l} {
+proc size::rppd_kit {models} {
+    size::resistor_kit $models rppd
+}
+
+# resistance in ohm for w and l in um
+proc size::resistor_ohms {kit w l} {
     dict with kit {
         return [expr {$rsh * $l / ($w + $widening) + 2.0 * $head / $w}]
     }
 }
 
-# rppd length in um for a resistance, on the drawing grid
-proc size::rppd_length {kit ohms w grid} {
+# length in um for a resistance, on the drawing grid
+proc size::resistor_length {kit ohms w grid} {
     dict with kit {
         set body [expr {$ohms - 2.0 * $head / $w}]
     }
     if {$body <= 0} {
-        error "an rppd of $w um width cannot be as low as [format %.1f $ohms] ohm"
+        error "an [dict get $kit model] of $w um width cannot be as low as [format %.1f $ohms] ohm"
     }
     set length [expr {$body * ($w + [dict get $kit widening]) / [dict get $kit rsh]}]
     return [format %.6g [expr {max(1, round($length / $grid)) * $grid}]]
@@ -98,9 +105,10 @@ proc size::cmim_kit {models} {
     return [dict create area $area edge $edge]
 }
 
-# the kit's rppd figures, with the cap_cmim ones under the key cmim
+# the kit's rppd figures, with the rsil and cap_cmim ones under their names
 proc size::kit {models} {
     set kit [size::rppd_kit $models]
+    dict set kit rsil [size::resistor_kit $models rsil]
     dict set kit cmim [size::cmim_kit $models]
     return $kit
 }
@@ -202,8 +210,8 @@ proc size::design {corners spec curves kit} {
     set linear [expr {$factor * $rf_gain * $amplitude}]
     set degeneration [expr {$linear / $tail}]
     set width [size::positive $spec {mixer degeneration_width_um}]
-    set length [size::rppd_length $kit $degeneration $width $grid]
-    set drawn [size::rppd_ohms $kit $width $length]
+    set length [size::resistor_length $kit $degeneration $width $grid]
+    set drawn [size::resistor_ohms $kit $width $length]
     lappend steps [list 4 "Lower-pair degeneration" "R_E = F * G_RF * A_max / I_tail" \
         [list F $factor G_RF $rf_gain I_tail "[format %g [expr {$tail * 1e3}]] mA"] \
         [list "V_lin" "[format %.0f [expr {$linear * 1e3}]] mV" R_E "[format %.1f $degeneration] ohm" \
@@ -256,7 +264,7 @@ proc size::design {corners spec curves kit} {
         error "splitter: the LO tail of [format %g [expr {$lo_tail * 1e3}]] mA drops more than [format %g [expr {$split_drop * 1e3}]] mV across the loads"
     }
     set load_width [size::positive $spec {splitter load_width_um}]
-    set load_length [size::rppd_length $kit $split_load $load_width $grid]
+    set load_length [size::resistor_length $kit $split_load $load_width $grid]
     set lo_count [size::instances [expr {$lo_tail / 2.0}] $unit]
     set rf_count [size::instances [expr {$rf_tail / 2.0}] $unit]
     dict set sizes splitter lo_instances $lo_count
@@ -266,7 +274,7 @@ proc size::design {corners spec curves kit} {
     dict set sizes splitter load [list $load_width $load_length]
     lappend steps [list - "Splitter loads" "R_C = 1 / (2 pi f_pole C_load)" \
         [list f_pole "[format %g [expr {$pole / 1e9}]] GHz" C_load "[format %g [expr {$cload * 1e15}]] fF"] \
-        [list R_C "[format %.1f $split_load] ohm" rppd "w = $load_width um, l = [format %.2f $load_length] um, [format %.1f [size::rppd_ohms $kit $load_width $load_length]] ohm"]]
+        [list R_C "[format %.1f $split_load] ohm" rppd "w = $load_width um, l = [format %.2f $load_length] um, [format %.1f [size::resistor_ohms $kit $load_width $load_length]] ohm"]]
     lappend steps [list 2 "Splitter tails and instance counts" "I_RF = 2 V_drop / R_C, k = ceil(I / I_unit), made even" \
         [list V_drop "[format %g [expr {$split_drop * 1e3}]] mV" I_LO "[format %g [expr {$lo_tail * 1e3}]] mA"] \
         [list I_RF "[format %.3f [expr {$rf_tail * 1e3}]] mA" "k LO" $lo_count "k RF" $rf_count]]
@@ -279,11 +287,11 @@ proc size::design {corners spec curves kit} {
             error "rule 3: a [string toupper $copy] copy gain of [format %.3f $gain] needs no degeneration at all (R_C / r_e = [format %.2f [expr {$split_load / $emitter}]])"
         }
         set copy_width [size::positive $spec [list splitter ${copy}_degeneration_width_um]]
-        set copy_length [size::rppd_length $kit $series $copy_width $grid]
+        set copy_length [size::resistor_length $kit $series $copy_width $grid]
         dict set sizes splitter ${copy}_degeneration [list $copy_width $copy_length]
         lappend steps [list 3 "Splitter [string toupper $copy] degeneration" "R_S = R_C / G - r_e, r_e = VT / (I_tail / 2) at $temp C" \
             [list G [format %.4f $gain] r_e "[format %.1f $emitter] ohm"] \
-            [list R_S "[format %.1f $series] ohm" rppd "w = $copy_width um, l = [format %.2f $copy_length] um, [format %.1f [size::rppd_ohms $kit $copy_width $copy_length]] ohm"]]
+            [list R_S "[format %.1f $series] ohm" rppd "w = $copy_width um, l = [format %.2f $copy_length] um, [format %.1f [size::resistor_ohms $kit $copy_width $copy_length]] ohm"]]
     }
 
     # rule 9: an emitter zero on each copy. The zero sits at a stated
@@ -291,14 +299,14 @@ proc size::design {corners spec curves kit} {
     # degeneration resistor makes it.
     set cmim [dict get $kit cmim]
     set cmim_min [size::positive $spec {splitter zero_min_side_um}]
-    set drawn_load [size::rppd_ohms $kit $load_width $load_length]
+    set drawn_load [size::resistor_ohms $kit $load_width $load_length]
     foreach copy {lo rf} {
         set wiring [size::positive $spec [list splitter ${copy}_wiring_f]]
         set ratio [size::positive $spec [list splitter ${copy}_zero_ratio]]
         set collector [expr {$cload + $wiring}]
         set pole_hz [expr {1.0 / (2.0 * acos(-1) * $drawn_load * $collector)}]
         set zero_hz [expr {$ratio * $pole_hz}]
-        set series [size::rppd_ohms $kit {*}[dict get $sizes splitter ${copy}_degeneration]]
+        set series [size::resistor_ohms $kit {*}[dict get $sizes splitter ${copy}_degeneration]]
         set farads [expr {1.0 / (2.0 * acos(-1) * $zero_hz * $series)}]
         set side [size::cmim_side $cmim $farads $grid]
         if {$side < $cmim_min} {
@@ -340,9 +348,13 @@ proc size::hbt_line {name nodes emitter} {
     return "$name [join $nodes] npn13G2 Nx=1 le=[dict get $emitter le] we=[dict get $emitter we]"
 }
 
-proc size::rppd_line {name nodes size} {
+proc size::resistor_line {name nodes model size} {
     lassign $size width length
-    return "$name [join $nodes] rppd w=[format %g $width]u l=[format %g $length]u"
+    return "$name [join $nodes] $model w=[format %g $width]u l=[format %g $length]u"
+}
+
+proc size::rppd_line {name nodes size} {
+    size::resistor_line $name $nodes rppd $size
 }
 
 proc size::repeat {prefix count nodes emitter} {

@@ -16,15 +16,28 @@ test filter-poles-garbled {} {
     catch {filter::poles 1e3 0 1e3 1e-12}
 } 1
 
-# the first section is the mixer load, the caps split at the largest side
+# the first section is the mixer load in rsil, the series resistor is rppd,
+# and the caps split at the largest side
 test filter-netlist {} {
     set spec [project::spec $root]
     set kit [size::kit [file join [ngspice::kit_folder] models]]
-    set sizes [dict create mixer [dict create load 416.667]]
+    set sizes [dict create mixer [dict create load 416.667 tail 1.2e-3]]
     set filter [filter::design $spec $sizes $kit]
     set text [filter::netlist $filter test]
-    list [regexp -all {\mrppd\M} $text] [regexp -all {cap_cmim} $text] \
+    list [regexp -all {\mrsil\M} $text] [regexp -all {\mrppd\M} $text] [regexp -all {cap_cmim} $text] \
         [expr {[lindex [dict get $filter first] 1] <= [dict get $spec filter cap_side_max_um]}]
-} {4 6 1}
+} {2 2 6 1}
+
+# By hand, with the kit's 7.0 ohm a square, 4.5 ohm um a head and 0.01 um
+# of widening: a 416.667 ohm load 2 um wide is (416.667 - 4.5) x 2.01 / 7.0
+# = 118.35 um long, and at 125 C its 0.6 mA drop is 0.250 V x (1 + 0.0031 x
+# 98) = 326 mV.
+test filter-load-by-hand {} {
+    set kit [size::kit [file join [ngspice::kit_folder] models]]
+    set spec [dict replace [project::spec $root] filter [dict replace [dict get [project::spec $root] filter] load_width_um 2.0]]
+    set filter [filter::design $spec [dict create mixer [dict create load 416.667 tail 1.2e-3]] $kit]
+    set step [lindex [dict get $filter steps] 0]
+    list [dict get $filter load] [string match "*326 mV at 125 C*" [lindex $step 4]]
+} {{2.0 118.35} 1}
 
 tcltest::cleanupTests

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::test
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {dsp noise} {
+foreach library {netlist dsp noise} {
     source [file join $root lib $library.tcl]
 }
 
@@ -209,6 +209,153 @@ test groups-split {} {
     list [format %.4f [expr {[dict get $one mixer] / [dict get $one other]}]] \
         [format %.4f [expr {[dict get $two mixer] / [dict get $two other]}]]
 } {0.5000 0.5000}
+
+# device shares
+test device-of-inner-element {} {
+    list [noise::device_of onoise_q.xmixer.xq1_1.qnpn13g2] [noise::device_of onoise_r.xmixer.xq1_1.rsub] \
+        [noise::device_of onoise_rtermp]
+} {xmixer.xq1_1 xmixer.xq1_1 rtermp}
+
+test device-of-garbled {} {
+    list [failure {noise::device_of inoise_spectrum}] [failure {noise::device_of onoise_r.rfoo}]
+} {{noise vector inoise_spectrum is not an output noise} {noise vector onoise_r.rfoo names no instance}}
+
+test device-table {} {
+    set table [noise::device_table [file join $cases netlist] detector]
+    list [dict get $table xmixer.xq1_2] [dict get $table xmixer.xre_p]
+} {{xmixer.xq1_1 2 npn13g2 {le=0.9u nx=1 we=0.07u}} {xmixer.xre_p 1 rppd {w=4u l=2.56u}}}
+
+test device-table-missing {} {
+    string match "*no_netlist*" [failure {noise::device_table [file join $cases no_netlist] detector}]
+} 1
+
+# 1 uV from the quad, 2 uV from the buffer and 1 uV from the filter, flat,
+# so the whole is sqrt(6) uV a root hertz and the shares are 2/3, 1/6, 1/6
+# and ratio sets the devices' sum against the whole.
+proc shares {totals {ratio 1.0} {table {}}} {
+    lassign [noise::read_raw [file join $::cases sources.raw]] frequencies -
+    set weights [noise::difference_weights $frequencies 1000 1e-7 102e-6]
+    set whole [expr {[noise::variance [list $frequencies [lrepeat 3 6e-12]] $weights] / $ratio}]
+    noise::device_shares $frequencies $totals $weights $whole $table
+}
+
+proc raw_totals {} {
+    lindex [noise::read_raw [file join $::cases sources.raw]] 1
+}
+
+proc share_figures {rows} {
+    lmap row $rows {list [lindex $row 0] [format %.2f [lindex $row 5]]}
+}
+
+test shares-largest-first {} {
+    share_figures [shares [raw_totals]]
+} {{xbuffer.xm1 66.67} {xfilter.xr1 16.67} {xmixer.xq1 16.67}}
+
+test shares-either-order {} {
+    set totals [raw_totals]
+    set reversed [dict create]
+    foreach name [lreverse [dict keys $totals]] {
+        dict set reversed $name [dict get $totals $name]
+    }
+    expr {[share_figures [shares $totals]] eq [share_figures [shares $reversed]]}
+} 1
+
+# Two devices that differ past the fourth digit keep their names' order,
+# even where the later name is the larger, and one larger by more goes
+# first, whichever comes first in the plot.
+proc two_devices {first second} {
+    lassign [noise::read_raw [file join $::cases sources.raw]] frequencies totals
+    set quad [dict get $totals onoise_q.xmixer.xq1.qnpn13g2]
+    set buffer [lmap value $quad {expr {$value * $second / $first}}]
+    set weights [noise::difference_weights $frequencies 1000 1e-7 102e-6]
+    set whole [expr {[noise::variance [list $frequencies $quad] $weights] * (1.0 + $second / $first)}]
+    set one [noise::device_shares $frequencies [dict create onoise_q.xmixer.xq1.qnpn13g2 $quad onoise_n.xbuffer.xm1.nsg13_hv_nmos $buffer] $weights $whole {}]
+    set two [noise::device_shares $frequencies [dict create onoise_n.xbuffer.xm1.nsg13_hv_nmos $buffer onoise_q.xmixer.xq1.qnpn13g2 $quad] $weights $whole {}]
+    list [lmap row $one {lindex $row 0}] [lmap row $two {lindex $row 0}]
+}
+
+test shares-near-tie {} {
+    two_devices 1.0000001 1.0
+} {{xbuffer.xm1 xmixer.xq1} {xbuffer.xm1 xmixer.xq1}}
+
+test shares-larger-first {} {
+    list [two_devices 1.0 0.9] [two_devices 0.9 1.0]
+} {{{xmixer.xq1 xbuffer.xm1} {xmixer.xq1 xbuffer.xm1}} {{xbuffer.xm1 xmixer.xq1} {xbuffer.xm1 xmixer.xq1}}}
+
+test shares-microvolts {} {
+    set rows [shares [raw_totals]]
+    set whole [expr {sqrt([tcl::mathop::+ {*}[lmap row $rows {expr {[lindex $row 4] ** 2}}]])}]
+    set buffer [lindex $rows 0 4]
+    format %.4f [expr {$buffer / $whole}]
+} 0.8165
+
+test shares-one-device {} {
+    set table {xmixer.xq1 {xmixer.xq1 2 npn13g2 {}} xfilter.xr1 {xmixer.xq1 2 npn13g2 {}}}
+    lmap row [shares [raw_totals] 1.0 $table] {list [lindex $row 0] [lindex $row 1] [format %.2f [lindex $row 5]]}
+} {{xbuffer.xm1 1 66.67} {xmixer.xq1 2 33.33}}
+
+test shares-sum-just-inside {} {
+    llength [shares [raw_totals] 1.0099]
+} 3
+
+test shares-sum-just-past {} {
+    string match "noise shares: the devices sum to * against *" [failure {shares [raw_totals] 1.0101}]
+} 1
+
+test shares-sum-past-below {} {
+    string match "noise shares: the devices sum to * against *" [failure {shares [raw_totals] 0.9899}]
+} 1
+
+test shares-none {} {
+    failure {shares {}}
+} {noise shares: no device noise}
+
+proc share_file {text name} {
+    tcltest::makeFile $text $name
+}
+
+test shares-written-and-read {} {
+    set rows [shares [raw_totals]]
+    set path [share_file [noise::write_shares [dict create slow_hot $rows] "test"] shares.csv]
+    set read [noise::read_shares $path]
+    list [dict keys $read] [lmap row [dict get $read slow_hot] {lindex $row 0}]
+} {slow_hot {xbuffer.xm1 xfilter.xr1 xmixer.xq1}}
+
+test shares-read-garbled {} {
+    set path [share_file "corner,device,instances,model,size,difference_uv,share_pct\nslow_hot,xm1,1,nmos,w=1u,many,20\n" garbled_shares.csv]
+    failure {noise::read_shares $path}
+} "[file join [tcltest::temporaryDirectory] garbled_shares.csv]: not a share: many"
+
+test shares-read-short-row {} {
+    set path [share_file "corner,device,instances,model,size,difference_uv,share_pct\nslow_hot,xm1,1,nmos\n" short_shares.csv]
+    failure {noise::read_shares $path}
+} "[file join [tcltest::temporaryDirectory] short_shares.csv]: not a noise share row: slow_hot,xm1,1,nmos"
+
+test shares-read-no-header {} {
+    set path [share_file "slow_hot,xm1,1,nmos,w=1u,20,30\n" headless_shares.csv]
+    string match "*not a noise share row*" [failure {noise::read_shares $path}]
+} 1
+
+test shares-read-empty {} {
+    set path [share_file "# written for the test\ncorner,device,instances,model,size,difference_uv,share_pct\n" empty_shares.csv]
+    failure {noise::read_shares $path}
+} "[file join [tcltest::temporaryDirectory] empty_shares.csv]: no rows"
+
+test shares-read-missing {} {
+    failure {noise::read_shares [file join $cases no_shares.csv]}
+} "[file join $cases no_shares.csv] does not exist: run make noise-split"
+
+# the two largest of three, and the whole from the rows
+test shares-section {} {
+    set rows {{xbuffer.xm1 1 sg13_hv_nmos {w=1u l=1u} 400.0 64.0} {xmixer.xq1 2 npn13g2 {} 300.0 36.0}}
+    set text [noise::shares_section [dict create slow_hot $rows] slow_hot 1]
+    list [regexp -all -line {^\| x} $text] [string match "*of 500.0 uV in all*" $text] \
+        [string match "*| xbuffer.xm1 | 1 | sg13_hv_nmos | w=1u l=1u | 400.0 uV | 64.0 % |*" $text]
+} {1 1 1}
+
+test shares-section-no-corner {} {
+    failure {noise::shares_section [dict create typical {}] slow_hot 10}
+} {noise shares: no rows for slow_hot}
 
 # The tail rule by hand, with differences of 10 and 40 mV at the noise
 # corner: the gain sigma is 5154 % and the phase sigma 3350 degree per volt

@@ -38,7 +38,7 @@ test design-counts {} {
 test design-resistors {} {
     set sizes [sized]
     lassign [dict get $sizes mixer degeneration] width length
-    list [format %.0f [size::rppd_ohms $kit $width $length]] [format %.0f [dict get $sizes mixer load]]
+    list [format %.0f [size::resistor_ohms $kit $width $length]] [format %.0f [dict get $sizes mixer load]]
 } {184 417}
 
 test design-netlist-reads-back {} {
@@ -167,12 +167,12 @@ test no-curve-for-corner {} {
 
 # rppd: the length for a resistance, and the kit files
 test rppd-round-trip {} {
-    set length [size::rppd_length $kit 333.3 2.0 0.01]
-    list $length [expr {abs([size::rppd_ohms $kit 2.0 $length] - 333.3) < 1.5}]
+    set length [size::resistor_length $kit 333.3 2.0 0.01]
+    list $length [expr {abs([size::resistor_ohms $kit 2.0 $length] - 333.3) < 1.5}]
 } {2.3 1}
 
 test rppd-below-heads {} {
-    string match "an rppd of 1.0 um width cannot be as low as*" [failure {size::rppd_length $kit 60 1.0 0.01}]
+    string match "an rppd of 1.0 um width cannot be as low as*" [failure {size::resistor_length $kit 60 1.0 0.01}]
 } 1
 
 test rppd-kit-missing {} {
@@ -186,9 +186,40 @@ test rppd-against-simulation {} {
     set deck "rppd resistance at 1 mA\n[ngspice::corner_header {name typical process tt vdd 3.3 temp 27}]"
     append deck "itest 0 a dc 1m\nxr a 0 0 rppd w=2u l=2.3u\n.op\n.control\nrun\nlet r = v(a) / 1m\necho \"r = \$&r\"\n.endc\n.end\n"
     set simulated [dict get [ngspice::run $folder $deck] r]
-    set equation [size::rppd_ohms $kit 2.0 2.3]
+    set equation [size::resistor_ohms $kit 2.0 2.3]
     list [expr {abs($simulated / $equation - 1) < 0.01}] [format %.0f $equation]
 } {1 333}
+
+# rsil: the kit's figures, a model that the kit does not have, and the
+# equation and the drop's temperature coefficient against ngspice at 27 and
+# 125 C
+test rsil-kit {} {
+    dict get $kit rsil
+} {model rsil rsh 7.0 head 4.5 widening 0.01 tc1 3100e-6}
+
+test resistor-kit-unknown-model {} {
+    failure {size::resistor_kit [file join [ngspice::kit_folder] models] nokit}
+} "[file join [ngspice::kit_folder] models cornerRES.lib]: no rsh_nokit in section res_typ"
+
+test rsil-below-heads {} {
+    string match "an rsil of 2.0 um width cannot be as low as*" [failure {size::resistor_length [dict get $kit rsil] 4 2.0 0.01}]
+} 1
+
+test rsil-against-simulation {} {
+    set rsil [dict get $kit rsil]
+    set figures {}
+    foreach temp {27 125} {
+        set folder [file join $root build test-size rsil_$temp]
+        file delete -force $folder
+        set deck "rsil resistance at 1 mA\n[ngspice::corner_header [list name typical process tt vdd 3.3 temp $temp]]"
+        append deck "itest 0 a dc 1m\nxr a 0 0 rsil w=2u l=118.35u\n.op\n.control\nrun\nlet r = v(a) / 1m\necho \"r = \$&r\"\n.endc\n.end\n"
+        lappend figures [dict get [ngspice::run $folder $deck] r]
+    }
+    lassign $figures cool hot
+    set equation [size::resistor_ohms $rsil 2.0 118.35]
+    set warming [expr {1.0 + [dict get $rsil tc1] * 98.0}]
+    list [expr {abs($cool / $equation - 1) < 0.01}] [expr {abs($hot / $cool / $warming - 1) < 0.01}] [format %.0f $equation]
+} {1 1 417}
 
 # rule 4 on the simulated law: the coldest corner, given in either order
 test law-coldest-rising {} {

@@ -56,7 +56,9 @@ With EN low an inverter turns the reference, the tail gate and the divider switc
 
 Its testbench (benches/bias.sp) holds the tails at the voltages that the HBT blocks give them and leaves the lines unloaded. Its rows hold each tail within 25 % of its sized current (0.6, 1.0 and 1.2 mA), each line within 50 mV of the level plan and the power-down current under 1 uA, at all three corners on the extracted netlist. The start-up bench now runs on the whole detector (see below). The runs at the two crossings that can stop a start-up, made on bias, splitter and mixer core alone, are in doc/crossings.md.
 
-The filter (filter) turns the mixer's collector currents into voltages and removes the 2f ripple. Its first section is the mixer load itself, an rppd from VDD to each mixer output with a cap_cmim to VSS, so the load and the first pole share one resistor. The second section is an rppd of four times the load's resistance and a cap_cmim. Both sections have a time constant of 0.8 ns (200 MHz), and because the second loads the first, the poles split to 122 and 328 MHz. The 2f ripple at 4 GHz is then 52 dB down.
+The filter (filter) turns the mixer's collector currents into voltages and removes the 2f ripple. Its first section is the mixer load itself, an rsil from VDD to each mixer output with a cap_cmim to VSS, so the load and the first pole share one resistor. The second section is an rppd of twice the load's resistance and a cap_cmim. Both sections have a time constant of 0.8 ns (200 MHz) at typical, and because the second loads the first, the poles split to 100 and 400 MHz. The 2f ripple at 4 GHz is then 52 dB down.
+
+The loads are rsil (2 um by 118.35 um, 416.7 ohm) because the mixer's DC output goes as R_L / (R_E V_T). The kit's rsil rises by 3100 ppm/K, which nearly cancels the quad's 1 / V_T, while the degeneration R_E stays in rppd (170 ppm/K). With rppd loads the core's conversion at 2 A2 was 2.64, 1.96 and 3.51 mV at typical, slow_hot and fast_cold on the schematic, and with rsil loads it is 2.63, 2.58 and 2.69 mV (law bench, 4 GHz, conversion_40mv_mv). The drop across a load moves with the resistor instead, 0.165, 0.242 and 0.397 V at fast_cold, typical and slow_hot on the schematic with the present tails, and the dc bench prints it as mixer_drop_v with the mixer outputs' common mode. An rsil also has far less flicker noise than an rppd at the same current. The series rppd of the second section carries no DC current, so it adds thermal noise only.
 
 | Port | Description |
 |---|---|
@@ -93,11 +95,13 @@ The output buffer (buffer) takes the filtered mixer output, a few millivolts on 
 | outp, outn | outputs to the ADC |
 | trim0 to trim7 | TRIM<7:0>, 3.3 V CMOS |
 
-The offset trim DAC sinks a current from one load of stage 1. TRIM<7> chooses the side (high lowers the reading) and TRIM<6:0> the number of unit currents: TRIM<3:0> switch binary groups of 1, 2, 4 and 8 units, and TRIM<6:4> switch seven segments of 16 units each through NMOS switch networks, so that the upper bits count as a thermometer. Every unit is the same sg13_hv_nmos (1 um by 10 um), mirrored from a reference of (VDD - V_SG - V_GS) / R. A unit moves the reading by about 90 mV at all three corners.
+The offset trim DAC sinks a current from one load of stage 1. TRIM<7> chooses the side (high lowers the reading) and TRIM<6:0> the number of unit currents: TRIM<3:0> switch binary groups of 1, 2, 4 and 8 units, and TRIM<6:4> switch seven segments of 16 units each through NMOS switch networks, so that the upper bits count as a thermometer. Every unit is the same sg13_hv_nmos (1 um by 10 um), mirrored from a reference of (VDD - V_SG - V_GS) / R. A unit moves the reading by 83, 88 and 79 mV at typical, slow_hot and fast_cold on the schematic.
+
+The buffer's gain sets two margins at once. The span at 2 A2 must stay at least 0.3 V, and the zero reading, which the trim search leaves within about half a unit step of -0.45 V, must stay inside -0.45 +- 0.05 V, which also keeps max_output_v under 0.5 V. A higher gain widens the span and the step together. With the rsil loads R_x of stage 4 went from 1665 to 1790 ohm, which makes the two margins about equal over the 40 mismatch samples after extraction: the smallest span is 0.340 V, 1.13 times the row, and the largest zero error 43 mV, 1.16 times inside the window (signoff sim of the chain bench, 2026-12-23). A first setting of 1910 ohm, which balanced the margins at the schematic's corners, left the smallest sampled span at 0.317 V.
 
 The trim search (benches/trim_search.inc) is an ngspice control script that a bench includes before its own .control block. It finds the code by successive approximation on operating points at zero amplitude, setting the trim sources with alter, so the run keeps its mismatch sample. The sign comes first, then the seven magnitude bits, and a last comparison with the next code up keeps whichever reading is nearer -0.45 V. It prints trim_code and zero_v, and prints zero_v as failed when the search ends at the end of the range. Its tests run it on an ideal buffer with offsets just inside and outside the range on both signs and on a code boundary.
 
-benches/chain.sp wires the bias generator, the splitter, the mixer core, the filter and the buffer as the detector will, with the input termination and the coupling network supplied by the bench and the ADC's 1 pF on the outputs. After the trim search it steps the input through zero, 0.5 A1, 0.5 A2 and 2 A2 at 4 GHz. It prints zero_v, span_v (the 2 A2 reading less the zero reading, both read at drvp and drvn), max_output_v (the largest differential reading at the drivers and the outputs over the run) and vce_max_v. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V, the largest reading to 0.5 V and the collector-emitter voltage to 1.5 V, at the three corners after extraction and in 40 mismatch samples at typical. `make mc` runs the same bench on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a row (`fog-gauge mc`) to char/chain_mc.md, which doc/sizing.md takes in. Its run of 2026-12-22 found an offset sigma of 18.2 mV at the buffer input, signed trim steps with a sigma of 33.3, so the range covers 3.8 sigma rather than the 4.5 of rule 8, and one sample whose operating point did not converge (both open in signoff/pending).
+benches/chain.sp wires the bias generator, the splitter, the mixer core, the filter and the buffer as the detector will, with the input termination and the coupling network supplied by the bench and the ADC's 1 pF on the outputs. After the trim search it holds zero amplitude for 20 ns and then 2 A2 for 60 ns at 4 GHz. It runs on the sparse solver, because KLU failed the operating point of some extracted mismatch samples once the mixer loads were rsil (benches/chain.inc gives the runs). It prints zero_v, span_v (the 2 A2 reading less the zero reading, both read at drvp and drvn), max_output_v (the largest differential reading at the drivers and the outputs over the run) and vce_max_v. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V, the largest reading to 0.5 V and the collector-emitter voltage to 1.5 V, at the three corners after extraction and in 40 mismatch samples at typical. `make mc` runs the same bench on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a row (`fog-gauge mc`) to char/chain_mc.md, which doc/sizing.md takes in. Its run of 2026-12-22, on the first buffer with rppd loads and the four-step bench of the time, found an offset sigma of 18.2 mV at the buffer input, signed trim steps with a sigma of 33.3, so the range covers 3.8 sigma rather than the 4.5 of rule 8, and one sample whose operating point did not converge (both open in signoff/pending).
 
 benches/noise.sp runs the same chain after the trim search. It runs .noise across the ADC inputs at the operating point with no signal, from 10 Hz to 10 GHz, and then a transient at 0.5 A1, 0.5 A2, A1 and A2 for the signal levels. Its post step (benches/noise.tcl, with lib/noise.tcl) turns the density into the noise of one reading and of a difference of two, as the test takes them: each reading is the mean of 1000 samples at 10 MS/s, the readings start 102 us apart, and every band above 5 MHz aliases into the samples. It works on the autocorrelation of the noise, so aliasing and flicker noise need no special case. With the signal levels it prints gain_sigma_pct, the 1 sigma error of the recovered gain at a true gain of 0.5, and phase_sigma_deg, that of the phase at the 45 degree step between paths of gain 1.0 and 0.8. Rows hold them to 0.5 % and 0.375 degree, a quarter of the recovery rows. Both are missed by far (see Noise below).
 
@@ -111,9 +115,9 @@ The detector (detector) holds every block above in one layout, wired as netlist/
 | en | enable, 3.3 V CMOS, low powers the block down |
 | trim7 to trim0 | TRIM<7:0>, the offset trim code |
 
-Its testbenches instantiate it as xdut, feed it from {vdd}, drive it from a 100 ohm source through 100 pF coupling caps and load each output with the ADC's 1 pF (benches/detector.inc). benches/dc.sp prints the supply current and the output common mode at the operating point, then lowers EN and prints the power-down current 10 us later. benches/match.sp prints s11_db, the worst differential reflection to 100 ohm from 2 to 6 GHz. benches/flat.sp runs the trim search and then one transient at each of 2, 3, 4, 5 and 6 GHz, zero and 20 mV, with a 40 mV segment at 4 GHz. It prints the offset-corrected reading at each frequency and the largest 100 ns average of the supply current, and its post step (benches/flatness.tcl) gives flatness_db as 20 log10 of the largest over the smallest reading. benches/law.sp steps eight amplitudes from 2.5 to 48 mV at 4 GHz after the trim search, and its post step (benches/law.tcl) fits the exponent n over 5 to 40 mV and the deviation at 40 mV from the square law fitted over the same readings. benches/startup.sp ramps VDD from zero in 1 us and in 100 us, then lowers and raises EN. Every one of them prints vce_max_v.
+Its testbenches instantiate it as xdut, feed it from {vdd}, drive it from a 100 ohm source through 100 pF coupling caps and load each output with the ADC's 1 pF (benches/detector.inc). benches/dc.sp prints the supply current, the output common mode and the mixer outputs' common mode and drop at the operating point, then lowers EN and prints the power-down current 10 us later. benches/match.sp prints s11_db, the worst differential reflection to 100 ohm from 2 to 6 GHz. benches/flat.sp runs the trim search and then one transient at each of 2, 3, 4, 5 and 6 GHz, zero and 20 mV, with a 40 mV segment at 4 GHz. It prints the offset-corrected reading at each frequency and the largest 100 ns average of the supply current, and its post step (benches/flatness.tcl) gives flatness_db as 20 log10 of the largest over the smallest reading. benches/law.sp steps eight amplitudes from 2.5 to 48 mV at 4 GHz after the trim search, and its post step (benches/law.tcl) fits the exponent n over 5 to 40 mV and the deviation at 40 mV from the square law fitted over the same readings. The bench also prints the core's conversion (the mixer outputs at 2.5, 5 and 40 mV less the zero reading, as conversion_2500uv_mv, conversion_5mv_mv and conversion_40mv_mv), so the law of the core can be told apart from that of the buffer. benches/startup.sp ramps VDD from zero in 1 us and in 100 us, then lowers and raises EN. Every one of them prints vce_max_v.
 
-After extraction (signoff run of 2026-12-23) the detector draws at most 5.15 mA without input and 5.16 mA with 40 mV, matches 100 ohm to -22.4 dB, is flat to 0.63 dB from 2 to 6 GHz, draws 0.11 uA with EN low, and keeps every HBT at or under 1.40 V in the dc, match, flat and law benches. The fitted exponent is 1.997, 1.994 and 2.013 at typical, slow_hot and fast_cold. Three rows are open in signoff/pending. The law deviates by 1.31 % at fast_cold, where it expands. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. One start-up run (slow_hot, 100 us ramp) stops at the rising EN edge. The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The flatness reads 1.10 dB at slow_hot on the schematic against 0.61 dB after extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
+After extraction (signoff runs of 2026-12-23, with the rsil mixer loads) the detector draws at most 5.15 mA without input and 5.16 mA with 40 mV, matches 100 ohm to -22.4 dB, is flat to 0.63 dB from 2 to 6 GHz, draws 0.11 uA with EN low, and keeps every HBT at or under 1.41 V in the dc, match, flat and law benches. The mixer outputs sit at 3.058, 2.573 and 3.465 V at typical, slow_hot and fast_cold (drops of 0.242, 0.397 and 0.165 V). The core's conversion at 40 mV is 2.48, 2.42 and 2.54 mV, against 2.49, 1.84 and 3.32 mV with the rppd loads (the same law bench on the earlier design). The fitted exponent is 1.997, 1.995 and 2.021. Two of the detector's rows are open in signoff/pending. The law deviates by 2.32 % at fast_cold, where it expands, and the conversion figures show that the buffer expands there while the core compresses. The expansion grows with the buffer's swing, since the same detector read 1.54 % with R_x at 1910 ohm. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. Every start-up run now reaches its end, the slow_hot run with the 100 us ramp included (5.00 mA). The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
 
 Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
 
@@ -129,6 +133,7 @@ fog-gauge sweeps fT of one npn13G2 emitter at every HBT corner and temperature o
 | `fog-gauge devices NETLIST CELL` | lists the devices of a cell, repeated instances grouped |
 | `fog-gauge mc FOLDER SEED` | summarises the chain bench's mismatch samples in a signoff sim folder |
 | `fog-gauge noise FOLDER` | splits the noise_sources bench's difference noise into the mixer core's part and the rest |
+| `fog-gauge shares FOLDER` | every device's share of the noise_sources bench's difference noise at typical and at the noise corner |
 
 Every ngspice run gets a folder of its own under build/, with its own .spiceinit that names the kit's OSDI files in full, and runs single-threaded with PDK=ihp-sg13g2. The runs of one command share the cores. `make sizes` renews the committed curves, netlists, bench values and report. `make` rebuilds them under build/size, and sign-off checks that they equal the committed ones.
 
@@ -143,7 +148,7 @@ Magic extracts no resistance in the wires to an npn13G2, so the extracted mixer 
     make          # sizes from the sweep, builds the layouts and runs signoff run signoff/detector.toml
     make test     # unit tests, ending with "N passed, N failed"
     make mc       # the chain bench over 200 mismatch samples (MC_SAMPLES, MC_SEED), summary in char/chain_mc.md and doc/sizing.md
-    make noise-split  # the noise split that sizes the mixer tail, in char/noise_split.csv and doc/sizing.md
+    make noise-split  # the noise split that sizes the mixer tail and each device's share, in char/noise_split.csv, char/noise_shares.csv and doc/sizing.md
 
 `bin/fog-gauge --help` lists the tool's commands.
 
@@ -153,7 +158,11 @@ The flow needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, KLayout 0.30 w
 
 The readings are limited by flicker noise, not by the white noise that the plan counted. The difference of two readings 102 us apart passes noise from about 1 to 10 kHz, where the MOS devices of the buffer and the rppd resistors of the filter are far above their white floors. In the first buffer the stage-2 diode loads, the stage-3 pair and the input pair made 93 % of the variance, and the recovered gain was 9.6 % off (1 sigma) at slow_hot on the schematic. The buffer was then resized for noise: stage 1 carries more of the gain, stage 2 runs at eight times its current with larger devices, stage 3 has devices of its own, and the filter and buffer resistors are wider. After extraction (sign-off run of 2026-12-22) that leaves 2.23 % at slow_hot, 1.30 % at typical and 0.80 % at fast_cold, and 1.44, 0.85 and 0.51 degree of phase, against 7.41, 5.18 and 3.30 % and 4.78, 3.38 and 2.11 degree with the first buffer.
 
-The mixer tail is sized from these rows in doc/sizing.md. The quad's shot noise falls against the signal as the square root of the tail, but even a noiseless buffer and filter would leave 0.80 % of gain at slow_hot at 1.3 mA, the largest tail that rule 2 and the LO input row allow (at 1.4 mA the quad needs four instances a side, which fall under the fT floor and put the LO input over 40 fF). A 1.3 mA and a 2.0 mA tail read no lower noise on the schematic, because the filter's rppd flicker does not fall with the tail, so the tail stays at 1.2 mA. Meeting the rows needs more signal for the same shot noise (rules 3 and 4) or a front end without MOS flicker, which are changes to the plan. Both rows stay open in signoff/pending.
+The mixer loads then became rsil and A1 became 5 mV, a quarter of A2. The method needs two different amplitudes but not their ratio, so this makes every difference of two readings 1.25 times larger, and the rsil loads keep the conversion from falling at 125 C. After extraction (signoff sim of 2026-12-23) the gain sigma is 1.41 % at slow_hot, 1.02 % at typical and 0.80 % at fast_cold, and the phase sigma 0.91, 0.66 and 0.51 degree.
+
+`make noise-split` also writes each device's share of the difference noise at typical and at slow_hot to char/noise_shares.csv (`fog-gauge shares`), and doc/sizing.md lists the ten largest at slow_hot. A device there is a set of repeated instances of one model, size and nodes, as `fog-gauge devices` groups them, and a kit model's inner elements (an HBT's substrate and thermal resistors) count with it. A part that ngspice also prints under its own name, such as a MOS device's flicker noise, is counted once, in its device's total. On the schematic at slow_hot (make noise-split of 2026-12-23) the buffer makes 70.5 % of the variance, led by the stage-1 input pair (21.9 % each side), the quad's four devices make 24.0 % and the filter 5.2 %.
+
+The mixer tail is sized from these rows in doc/sizing.md. The quad's shot noise falls against the signal as the square root of the tail, but even a noiseless buffer and filter would leave 0.80 % of gain at slow_hot at 1.3 mA, the largest tail that rule 2 and the LO input row allow (at 1.4 mA the quad needs four instances a side, which fall under the fT floor and put the LO input over 40 fF). With the rppd loads of the time, a 1.3 mA and a 2.0 mA tail read no lower noise on the schematic, because the filter's rppd flicker did not fall with the tail, so the tail stays at 1.2 mA. The next steps of the plan are the buffer's input devices at four to eight times their area, then x_quad and F chosen anew for more signal at the same shot noise. Both rows stay open in signoff/pending with the figures those steps are expected to bring.
 
 ## Studies
 
@@ -177,7 +186,7 @@ Each emitter zero is a cap_cmim from Magic's generator, drawn over its degenerat
 
 The bias generator stacks three MOS rows and a resistor row, each between two routing channels. Every gate leaves on a metal2 stub to a metal3 track in the channel above its row, and every source and drain to a track in the channel below. Metal4 spines at the left edge join the tracks of one net across channels, and the vss and vdd tracks and spines are wide, because 2.8 mA of tail current runs along the tail row. The reference's M1 sits between the four M2 units, the PMOS mirror between its copies, and the tail units of the three kinds are spread evenly and mirrored about the diode, with a dummy at each end of every group. The NMOS rows sit in p+ rings and the PMOS row in an n-well with an n+ ring. The divider chains are serpentines of rppd segments of at most 40 um, and the line capacitors are a row of cap_cmim under them, the VCM one split in two because Magic draws none wider than 30 um.
 
-The filter is mirror-symmetric about its centre line. Its four rppd resistors sit in one p+ ring, each load standing on its series resistor with the two load heads meeting on a vdd bar across the centre, and each side's caps form a column beyond a routing channel.
+The filter is mirror-symmetric about its centre line. Its two rsil loads and two rppd series resistors sit in one p+ ring, each load standing on its series resistor with the two load heads meeting on a vdd bar across the centre, and each side's caps form a column beyond a routing channel.
 
 The buffer stacks a PMOS row, four NMOS rows for the signal path, a resistor row, the output and compensation caps, the trim switches and the trim array. The p and n halves of the signal path are mirror images about the centre line, and the devices that both sides share (bias, tails, the stage 2 tail, R_x and the trim reference) sit on it. The 127 trim units form one array of eight rows of 16 with each group spread through it and a dummy at both ends of every row. The script finds the p and n twins by name and places what the netlist holds, so a change of sizing needs a rebuild but no edit.
 
