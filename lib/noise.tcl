@@ -390,6 +390,28 @@ proc noise::device_table {folder top} {
     return $table
 }
 
+# One corner of a run folder of the noise_sources bench: the device spectra,
+# the row weights of a difference of two readings and that difference's
+# variance for the whole output
+proc noise::source_run {folder name spec} {
+    lassign [noise::procedure $spec] count period separation
+    set run [file join $folder spec noise_sources $name]
+    lassign [noise::read_raw [file join $run noise_sources.raw]] frequencies totals
+    set weights [noise::difference_weights $frequencies $count $period $separation]
+    set whole [noise::difference_variance [noise::read_table [file join $run noise_density]] $count $period $separation]
+    return [dict create frequencies $frequencies totals $totals weights $weights whole $whole]
+}
+
+# Parts of the output noise must add up to the whole within 1 %.
+proc noise::check_sum {label parts whole} {
+    if {$whole <= 0} {
+        error "$label the whole output noise is not positive"
+    }
+    if {abs($parts / $whole - 1.0) > 0.01} {
+        error "$label the devices sum to [format %.4g $parts] V^2 against [format %.4g $whole] V^2 for the whole output"
+    }
+}
+
 # Each device's share of the difference noise, largest first, as rows of
 # {device instances model size uv percent}. Vectors of one device are summed
 # and an element missing from the table is the bench's own. The shares must
@@ -416,13 +438,7 @@ proc noise::device_shares {frequencies totals weights whole table} {
     if {![dict size $variances]} {
         error "noise shares: no device noise"
     }
-    if {$whole <= 0} {
-        error "noise shares: the whole output noise is not positive"
-    }
-    set sum [tcl::mathop::+ {*}[dict values $variances]]
-    if {abs($sum / $whole - 1.0) > 0.01} {
-        error "noise shares: the devices sum to [format %.4g $sum] V^2 against [format %.4g $whole] V^2 for the whole output"
-    }
+    noise::check_sum "noise shares:" [tcl::mathop::+ {*}[dict values $variances]] $whole
     set rows {}
     dict for {device variance} $variances {
         lassign [dict get $entries $device] - count model size
@@ -447,7 +463,6 @@ proc noise::procedure {spec} {
 # a load keeps its I R at the drop while its area shrinks. Rows are
 # {corner half_mv unit_mv mixer_uv other_uv}.
 proc noise::split_runs {folder corners spec} {
-    lassign [noise::procedure $spec] count period separation
     set rows {}
     foreach corner $corners {
         set name [dict get $corner name]
@@ -458,14 +473,11 @@ proc noise::split_runs {folder corners spec} {
                 error "$run/run.log: no figure $figure"
             }
         }
-        lassign [noise::read_raw [file join $run noise_sources.raw]] frequencies totals
-        set weights [noise::difference_weights $frequencies $count $period $separation]
-        set groups [noise::group_variances $frequencies $totals $weights {mixer xmixer}]
-        set whole [noise::difference_variance [noise::read_table [file join $run noise_density]] $count $period $separation]
-        set parts [expr {[dict get $groups mixer] + [dict get $groups other]}]
-        if {abs($parts / $whole - 1.0) > 0.01} {
-            error "$name: the devices sum to [format %.4g $parts] V^2 against [format %.4g $whole] V^2 for the whole output"
+        set source [noise::source_run $folder $name $spec]
+        dict with source {
+            set groups [noise::group_variances $frequencies $totals $weights {mixer xmixer}]
         }
+        noise::check_sum "$name:" [expr {[dict get $groups mixer] + [dict get $groups other]}] $whole
         lappend rows [list $name [dict get $values half_difference_mv] [dict get $values unit_difference_mv] \
             [expr {1e6 * sqrt([dict get $groups mixer])}] [expr {1e6 * sqrt([dict get $groups other])}]]
     }
@@ -475,15 +487,14 @@ proc noise::split_runs {folder corners spec} {
 # Device shares at the typical and the noise corner of a run folder of the
 # noise_sources bench. Returns a dict from corner to its rows.
 proc noise::share_runs {folder corners spec table} {
-    lassign [noise::procedure $spec] count period separation
     set result [dict create]
     foreach name [list typical [dict get $spec mixer noise_corner]] {
+        # the corner must be one of the specification's
         size::corner $corners $name
-        set run [file join $folder spec noise_sources $name]
-        lassign [noise::read_raw [file join $run noise_sources.raw]] frequencies totals
-        set weights [noise::difference_weights $frequencies $count $period $separation]
-        set whole [noise::difference_variance [noise::read_table [file join $run noise_density]] $count $period $separation]
-        dict set result $name [noise::device_shares $frequencies $totals $weights $whole $table]
+        set source [noise::source_run $folder $name $spec]
+        dict with source {
+            dict set result $name [noise::device_shares $frequencies $totals $weights $whole $table]
+        }
     }
     return $result
 }

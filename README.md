@@ -160,7 +160,7 @@ The readings are limited by flicker noise, not by the white noise that the plan 
 
 The mixer loads then became rsil and A1 became 5 mV, a quarter of A2. The method needs two different amplitudes but not their ratio, so this makes every difference of two readings 1.25 times larger, and the rsil loads keep the conversion from falling at 125 C. After extraction (signoff sim of 2026-12-23) the gain sigma is 1.41 % at slow_hot, 1.02 % at typical and 0.80 % at fast_cold, and the phase sigma 0.91, 0.66 and 0.51 degree.
 
-`make noise-split` also writes each device's share of the difference noise at typical and at slow_hot to char/noise_shares.csv (`fog-gauge shares`), and doc/sizing.md lists the ten largest at slow_hot. A device there is a set of repeated instances of one model, size and nodes, as `fog-gauge devices` groups them, and a kit model's inner elements (an HBT's substrate and thermal resistors) count with it. A part that ngspice also prints under its own name, such as a MOS device's flicker noise, is counted once, in its device's total. On the schematic at slow_hot (make noise-split of 2026-12-23) the buffer makes 70.5 % of the variance, led by the stage-1 input pair (21.9 % each side), the quad's four devices make 24.0 % and the filter 5.2 %.
+`make noise-split` also writes each device's share of the difference noise at typical and at slow_hot to char/noise_shares.csv (`fog-gauge shares`), and doc/sizing.md lists the ten largest at slow_hot. A device there is a set of repeated instances of one model, size and nodes, as `fog-gauge devices` groups them, and a kit model's inner elements (an HBT's substrate and thermal resistors) count with it. A part that ngspice also prints under its own name, such as a MOS device's flicker noise, is counted once, in its device's total. On the schematic at slow_hot (make noise-split of 2026-12-23) the buffer makes 70.4 % of the variance, led by the stage-1 input pair (21.9 % each side), the quad's four devices make 24.0 % and the filter 5.2 %.
 
 The mixer tail is sized from these rows in doc/sizing.md. The quad's shot noise falls against the signal as the square root of the tail, but even a noiseless buffer and filter would leave 0.80 % of gain at slow_hot at 1.3 mA, the largest tail that rule 2 and the LO input row allow (at 1.4 mA the quad needs four instances a side, which fall under the fT floor and put the LO input over 40 fF). With the rppd loads of the time, a 1.3 mA and a 2.0 mA tail read no lower noise on the schematic, because the filter's rppd flicker did not fall with the tail, so the tail stays at 1.2 mA. The next steps of the plan are the buffer's input devices at four to eight times their area, then x_quad and F chosen anew for more signal at the same shot noise. Both rows stay open in signoff/pending with the figures those steps are expected to bring.
 

@@ -57,32 +57,32 @@ and each sigma is aimed at 0.8 of its row (0.5 % of gain, 0.375 degree of phase)
 
 The rest alone misses the aim, so no mixer tail meets the rows, and the table entry (1.2 mA) stands.
 
-At the largest tail the mixer core alone leaves 0.654 % of gain and 0.427 degree of phase at slow_hot, against rows of 0.5 % and 0.375 degree.
+At the largest tail the mixer core alone leaves 0.655 % of gain and 0.428 degree of phase at slow_hot, against rows of 0.5 % and 0.375 degree.
 
 | Corner | M(0.5 A2) - M(0.5 A1) | M(A2) - M(A1) | Mixer core | Rest | Gain sigma | Phase sigma | Gain sigma at 1.3 mA | Phase sigma at 1.3 mA |
 |---|---|---|---|---|---|---|---|---|
-| typical | 22.59 mV | 90.22 mV | 157.2 uV | 402.1 uV | 0.985 % | 0.641 deg | 0.980 % | 0.638 deg |
-| slow_hot | 23.42 mV | 93.17 mV | 309.2 uV | 550.9 uV | 1.391 % | 0.909 deg | 1.378 % | 0.900 deg |
-| fast_cold | 20.88 mV | 84.50 mV | 85.5 uV | 296.8 uV | 0.762 % | 0.490 deg | 0.760 % | 0.488 deg |
+| typical | 24.07 mV | 96.12 mV | 167.5 uV | 426.2 uV | 0.981 % | 0.638 deg | 0.975 % | 0.635 deg |
+| slow_hot | 24.92 mV | 99.13 mV | 329.2 uV | 586.1 uV | 1.391 % | 0.909 deg | 1.378 % | 0.900 deg |
+| fast_cold | 21.84 mV | 88.94 mV | 89.2 uV | 310.2 uV | 0.761 % | 0.486 deg | 0.758 % | 0.485 deg |
 
 The differences are read at the drivers, and the noise parts are 1 sigma of a difference of two readings at the ADC inputs. The last two columns scale the mixer core's part to the largest tail.
 
 ## Noise shares at slow_hot
 
-make noise-split also writes every device's share of the difference noise at typical and at slow_hot to char/noise_shares.csv, largest first. A device is a set of repeated instances of one model, size and nodes, named by its first instance, and a kit model's inner elements count with it. The 10 largest at slow_hot, of 631.7 uV in all, are:
+make noise-split also writes every device's share of the difference noise at typical and at slow_hot to char/noise_shares.csv, largest first. A device is a set of repeated instances of one model, size and nodes, named by its first instance, and a kit model's inner elements count with it. The 10 largest at slow_hot, of 672.3 uV in all, are:
 
 | Device | Instances | Model | Size | Difference noise | Share |
 |---|---|---|---|---|---|
-| xbuffer.xm1p | 1 | sg13_hv_nmos | w=320u l=2u ng=16 | 295.7 uV | 21.9 % |
-| xbuffer.xm1n | 1 | sg13_hv_nmos | w=320u l=2u ng=16 | 295.6 uV | 21.9 % |
-| xmixer.xq1_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 154.6 uV | 6.0 % |
-| xmixer.xq2_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 154.6 uV | 6.0 % |
-| xmixer.xq3_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 154.6 uV | 6.0 % |
-| xmixer.xq4_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 154.6 uV | 6.0 % |
-| xbuffer.xm2p | 1 | sg13_hv_nmos | w=160u l=0.5u ng=16 | 134.0 uV | 4.5 % |
-| xbuffer.xm2n | 1 | sg13_hv_nmos | w=160u l=0.5u ng=16 | 133.7 uV | 4.5 % |
-| xbuffer.xm3n | 1 | sg13_hv_nmos | w=448u l=2.8u ng=16 | 102.7 uV | 2.6 % |
-| xbuffer.xm3p | 1 | sg13_hv_nmos | w=448u l=2.8u ng=16 | 102.7 uV | 2.6 % |
+| xbuffer.xm1p | 1 | sg13_hv_nmos | w=320u l=2u ng=16 | 314.9 uV | 21.9 % |
+| xbuffer.xm1n | 1 | sg13_hv_nmos | w=320u l=2u ng=16 | 314.8 uV | 21.9 % |
+| xmixer.xq1_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 164.6 uV | 6.0 % |
+| xmixer.xq2_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 164.6 uV | 6.0 % |
+| xmixer.xq3_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 164.6 uV | 6.0 % |
+| xmixer.xq4_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 164.6 uV | 6.0 % |
+| xbuffer.xm2p | 1 | sg13_hv_nmos | w=160u l=0.5u ng=16 | 142.7 uV | 4.5 % |
+| xbuffer.xm2n | 1 | sg13_hv_nmos | w=160u l=0.5u ng=16 | 142.3 uV | 4.5 % |
+| xbuffer.xm3n | 1 | sg13_hv_nmos | w=448u l=2.8u ng=16 | 109.3 uV | 2.6 % |
+| xbuffer.xm3p | 1 | sg13_hv_nmos | w=448u l=2.8u ng=16 | 109.3 uV | 2.6 % |
 
 ## Trim range over mismatch samples
 
