@@ -2,9 +2,8 @@ law: detector DC output against amplitude at 4 GHz, 2.5 to 48 mV
 
 * After the trim search the amplitude steps through zero and eight levels,
 * each held for a segment, and each reading is taken ahead of the output
-* poles at the end of its segment, less the zero reading. The post step
-* (benches/law.tcl) fits the exponent over the law range and the deviation
-* from the fitted square law at its top.
+* poles at the end of its segment, less the zero reading.
+* Post step benches/law.tcl: exponent n, and deviation from n = 2 at 40 mV
 .include "$ROOT/benches/sizes.inc"
 .param first=20n segment=60n window=5n
 vsup vdd 0 {vdd}

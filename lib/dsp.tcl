@@ -62,17 +62,14 @@ proc dsp::phase_deg {first second combined} {
     return [expr {acos($cosine) * 180.0 / acos(-1)}]
 }
 
-# Fit of the detector law over the amplitudes from low to high (inclusive):
-# the exponent n of M = k A^n, and the deviation in percent at the highest
-# amplitude from the square law k A^2 fitted over the same points, both by
-# least squares on logarithms. The readings have their offset taken off.
+# Exponent n of M = k A^n over the amplitudes from low to high (inclusive),
+# by least squares on logarithms. The readings have their offset taken off.
 proc dsp::law_fit {amplitudes readings low high} {
     if {[llength $amplitudes] != [llength $readings]} {
         error "law fit: [llength $amplitudes] amplitudes for [llength $readings] readings"
     }
     set xs {}
     set ys {}
-    set top ""
     foreach amplitude $amplitudes reading $readings {
         foreach value [list $amplitude $reading] {
             if {![dsp::finite $value]} {
@@ -87,9 +84,6 @@ proc dsp::law_fit {amplitudes readings low high} {
         }
         lappend xs [expr {log($amplitude)}]
         lappend ys [expr {log($reading)}]
-        if {$top eq "" || $amplitude > [lindex $top 0]} {
-            set top [list $amplitude $reading]
-        }
     }
     set count [llength $xs]
     if {$count < 2} {
@@ -106,9 +100,67 @@ proc dsp::law_fit {amplitudes readings low high} {
     if {$sxx == 0} {
         error "law fit: the amplitudes are all equal"
     }
-    set exponent [expr {$sxy / $sxx}]
-    set scale [expr {exp($mean_y - 2.0 * $mean_x)}]
-    lassign $top amplitude reading
-    set deviation [expr {100.0 * ($reading / ($scale * $amplitude ** 2) - 1.0)}]
-    return [dict create exponent $exponent deviation_pct $deviation]
+    return [expr {$sxy / $sxx}]
+}
+
+# The one reading taken at an amplitude, which must be positive
+proc dsp::law_reading {amplitudes readings wanted} {
+    set found {}
+    foreach amplitude $amplitudes reading $readings {
+        if {abs($amplitude - $wanted) <= 1e-9 * $wanted} {
+            lappend found $reading
+        }
+    }
+    set label "[format %g [expr {$wanted * 1e3}]] mV"
+    if {![llength $found]} {
+        error "law deviation: no reading at $label"
+    }
+    if {[llength $found] > 1} {
+        error "law deviation: [llength $found] readings at $label"
+    }
+    set reading [lindex $found 0]
+    if {$reading <= 0} {
+        error "law deviation: the reading at $label is not positive ($reading)"
+    }
+    return $reading
+}
+
+# Deviation in percent of the reading at the top amplitude from n = 2. The
+# scale k of r = k A^2 is fitted through the origin to the readings at the
+# scale amplitudes, k = sum(r A^2) / sum(A^4). The readings have their
+# offset taken off.
+proc dsp::law_deviation {amplitudes readings scale_amplitudes top} {
+    if {[llength $amplitudes] != [llength $readings]} {
+        error "law deviation: [llength $amplitudes] amplitudes for [llength $readings] readings"
+    }
+    if {![llength $scale_amplitudes]} {
+        error "law deviation: no scale amplitudes"
+    }
+    foreach value [concat $amplitudes $readings $scale_amplitudes [list $top]] {
+        if {![dsp::finite $value]} {
+            error "law deviation: not a number: $value"
+        }
+    }
+    foreach amplitude [concat $scale_amplitudes [list $top]] {
+        if {$amplitude <= 0} {
+            error "law deviation: the amplitude $amplitude V is not positive"
+        }
+    }
+
+    # scale through the origin
+    set weighted 0.0
+    set fourth 0.0
+    foreach amplitude $scale_amplitudes {
+        set reading [dsp::law_reading $amplitudes $readings $amplitude]
+        set weighted [expr {$weighted + $reading * $amplitude ** 2}]
+        set fourth [expr {$fourth + double($amplitude) ** 4}]
+    }
+    set scale [expr {$fourth > 0 ? $weighted / $fourth : 0.0}]
+    if {$scale == 0} {
+        error "law deviation: the scale is zero"
+    }
+
+    # top against k A^2
+    set reading [dsp::law_reading $amplitudes $readings $top]
+    return [expr {100.0 * ($reading / ($scale * $top ** 2) - 1.0)}]
 }

@@ -2,16 +2,21 @@
 
 namespace eval netlist {}
 
-# Returns a dict with keys ports and instances. Each instance is a dict of
-# name, nodes, model and params. Only X instances of kit subcircuits are
-# expected inside our cells, so any other element line is an error.
-proc netlist::read_subckt {path cell} {
+proc netlist::text {path} {
     if {![file readable $path]} {
         error "netlist $path: file not found or not readable"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Returns a dict with keys ports and instances. Each instance is a dict of
+# name, nodes, model and params. Only X instances of kit subcircuits are
+# expected inside our cells, so any other element line is an error.
+proc netlist::read_subckt {path cell} {
+    set text [netlist::text $path]
 
     # join continuation lines, keeping the first line number of each
     set lines {}
@@ -143,4 +148,43 @@ proc netlist::devices {cell} {
             count [llength $names] names $names]
     }
     return $result
+}
+
+# Names of the subcircuits defined in a netlist, in file order
+proc netlist::subckt_names {path} {
+    set text [netlist::text $path]
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    if {![llength $names]} {
+        error "netlist $path: no subcircuit"
+    }
+    return $names
+}
+
+# Sum of ng over the kit MOS instances of a cell read by read_subckt. An
+# instance without ng is one finger. Instances of other cells are not
+# entered, so a cell that only places others counts none.
+proc netlist::mos_fingers {cell} {
+    set models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
+    set fingers 0
+    foreach instance [dict get $cell instances] {
+        if {[dict get $instance model] ni $models} {
+            continue
+        }
+        set params [dict get $instance params]
+        if {![dict exists $params ng]} {
+            incr fingers
+            continue
+        }
+        set count [dict get $params ng]
+        if {![string is double -strict $count] || $count < 1 || $count != floor($count)} {
+            error "mos fingers: [dict get $instance name] has ng=$count, not a whole number of fingers"
+        }
+        incr fingers [expr {int($count)}]
+    }
+    return $fingers
 }

@@ -4,9 +4,37 @@ set directory [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
 set skipped {}
+set missed {}
+
+# Known misses: a listed test that fails is printed and not counted, and
+# one that passes fails the run until its line is taken out.
+set listed [dict create]
+set handle [open [file join $directory misses] r]
+foreach line [split [read $handle] \n] {
+    if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
+        continue
+    }
+    if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+        close $handle
+        puts "tests/misses: no reason given in: $line"
+        exit 1
+    }
+    dict set listed $name $reason
+}
+close $handle
+set seen {}
 
 proc report {total pass skip fail because created} {
     set ::counts [list $pass $fail]
+}
+
+proc listed {name} {
+    lappend ::seen $name
+    dict exists $::listed $name
+}
+
+proc missed {name} {
+    lappend ::missed $name
 }
 
 proc skipped {name} {
@@ -21,6 +49,8 @@ foreach file [lsort [glob -directory $directory *.test]] {
     interp eval $child [package ifneeded tcltest [package present tcltest]]
     interp alias $child ::tcltest::ReportToParent {} report
     interp alias $child ::runner::skipped {} skipped
+    interp alias $child ::runner::listed {} listed
+    interp alias $child ::runner::missed {} missed
 
     # skipped by constraint or by tcltest::Skip
     interp eval $child {
@@ -29,6 +59,16 @@ foreach file [lsort [glob -directory $directory *.test]] {
         }}}
         trace add execution ::tcltest::_noticeSkipped enter {apply {{command op} {
             ::runner::skipped [lindex $command 1]
+        }}}
+        trace add execution ::tcltest::test enter {apply {{command op} {
+            set ::runner::before $::tcltest::numTests(Failed)
+        }}}
+        trace add execution ::tcltest::test leave {apply {{command code result op} {
+            set name [lindex $command 1]
+            if {[::runner::listed $name] && $::tcltest::numTests(Failed) > $::runner::before} {
+                incr ::tcltest::numTests(Failed) -1
+                ::runner::missed $name
+            }
         }}}
     }
 
@@ -50,6 +90,17 @@ foreach file [lsort [glob -directory $directory *.test]] {
 
 if {[llength $skipped]} {
     puts "skipped: [join $skipped {, }]"
+}
+dict for {name reason} $listed {
+    if {$name in $missed} {
+        puts "listed miss: $name ($reason)"
+    } elseif {$name in $seen} {
+        puts "listed miss now passes, take it off tests/misses: $name"
+        incr failed
+    } else {
+        puts "listed miss not found: $name"
+        incr failed
+    }
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

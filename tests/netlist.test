@@ -181,4 +181,75 @@ test devices-parameter-order {} {
     summary [netlist::devices [netlist::read_subckt [file join $cases order.spice] bank]]
 } {{{xr1 xr2} 2}}
 
+# MOS fingers
+proc fingers {name cell} {
+    netlist::mos_fingers [netlist::read_subckt [file join $::cases $name] $cell]
+}
+
+proc fingers_failure {name cell} {
+    if {![catch {fingers $name $cell} message]} {
+        return "no error"
+    }
+    set message
+}
+
+test fingers-80 {} {
+    fingers fingers_80.spice pair
+} 80
+
+test fingers-81 {} {
+    fingers fingers_81.spice pair
+} 81
+
+test fingers-one-cell {only the cell read} {
+    fingers fingers_80.spice other
+} 40
+
+test fingers-no-mos {} {
+    netlist::mos_fingers $core
+} 0
+
+test fingers-garbled {} {
+    failure fingers_garbled.spice pair
+} {netlist fingers_garbled.spice:3: not a number: two}
+
+test fingers-fraction {} {
+    fingers_failure fingers_fraction.spice pair
+} {mos fingers: xm2 has ng=1.5, not a whole number of fingers}
+
+test fingers-zero {} {
+    fingers_failure fingers_zero.spice pair
+} {mos fingers: xm1 has ng=0.0, not a whole number of fingers}
+
+test subckt-names {} {
+    netlist::subckt_names [file join $cases syntax.spice]
+} {other pair spare}
+
+test subckt-names-none {} {
+    catch {netlist::subckt_names [file join $cases no_subckt.spice]} message
+    string map [list $cases/ ""] $message
+} {netlist no_subckt.spice: no subcircuit}
+
+# The committed buffer holds far more than 80 fingers, so this fails until
+# its redraw.
+test buffer-fingers {} {
+    set count [netlist::mos_fingers [netlist::read_subckt [file join $root netlist buffer.spice] buffer]]
+    expr {$count <= 80 ? "at most 80" : "$count fingers"}
+} {at most 80}
+
+# whole detector, printed and not held to a limit
+test detector-fingers {} {
+    set total 0
+    set cells {}
+    foreach path [lsort [glob -directory [file join $root netlist] *.spice]] {
+        foreach name [netlist::subckt_names $path] {
+            set count [netlist::mos_fingers [netlist::read_subckt $path $name]]
+            lappend cells "$name $count"
+            incr total $count
+        }
+    }
+    puts "MOS fingers in netlist/*.spice: $total ([join $cells {, }])"
+    string is integer -strict $total
+} 1
+
 tcltest::cleanupTests

@@ -1,0 +1,2 @@
+* elements but no subcircuit
+r1 a b 1k

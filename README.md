@@ -115,9 +115,9 @@ The detector (detector) holds every block above in one layout, wired as netlist/
 | en | enable, 3.3 V CMOS, low powers the block down |
 | trim7 to trim0 | TRIM<7:0>, the offset trim code |
 
-Its testbenches instantiate it as xdut, feed it from {vdd}, drive it from a 100 ohm source through 100 pF coupling caps and load each output with the ADC's 1 pF (benches/detector.inc). benches/dc.sp prints the supply current, the output common mode and the mixer outputs' common mode and drop at the operating point, then lowers EN and prints the power-down current 10 us later. benches/match.sp prints s11_db, the worst differential reflection to 100 ohm from 2 to 6 GHz. benches/flat.sp runs the trim search and then one transient at each of 2, 3, 4, 5 and 6 GHz, zero and 20 mV, with a 40 mV segment at 4 GHz. It prints the offset-corrected reading at each frequency and the largest 100 ns average of the supply current, and its post step (benches/flatness.tcl) gives flatness_db as 20 log10 of the largest over the smallest reading. benches/law.sp steps eight amplitudes from 2.5 to 48 mV at 4 GHz after the trim search, and its post step (benches/law.tcl) fits the exponent n over 5 to 40 mV and the deviation at 40 mV from the square law fitted over the same readings. The bench also prints the core's conversion (the mixer outputs at 2.5, 5 and 40 mV less the zero reading, as conversion_2500uv_mv, conversion_5mv_mv and conversion_40mv_mv), so the law of the core can be told apart from that of the buffer. benches/startup.sp ramps VDD from zero in 1 us and in 100 us, then lowers and raises EN. Every one of them prints vce_max_v.
+Its testbenches instantiate it as xdut, feed it from {vdd}, drive it from a 100 ohm source through 100 pF coupling caps and load each output with the ADC's 1 pF (benches/detector.inc). benches/dc.sp prints the supply current, the output common mode and the mixer outputs' common mode and drop at the operating point, then lowers EN and prints the power-down current 10 us later. benches/match.sp prints s11_db, the worst differential reflection to 100 ohm from 2 to 6 GHz. benches/flat.sp runs the trim search and then one transient at each of 2, 3, 4, 5 and 6 GHz, zero and 20 mV, with a 40 mV segment at 4 GHz. It prints the offset-corrected reading at each frequency and the largest 100 ns average of the supply current, and its post step (benches/flatness.tcl) gives flatness_db as 20 log10 of the largest over the smallest reading. benches/law.sp steps eight amplitudes from 2.5 to 48 mV at 4 GHz after the trim search, and its post step (benches/law.tcl) fits the exponent n over 5 to 40 mV and gives the deviation at 40 mV from n = 2, with the scale of k A^2 fitted through the origin to the readings at 2.5 and 5 mV. The bench also prints the core's conversion (the mixer outputs at 2.5, 5 and 40 mV less the zero reading, as conversion_2500uv_mv, conversion_5mv_mv and conversion_40mv_mv), so the law of the core can be told apart from that of the buffer. benches/startup.sp ramps VDD from zero in 1 us and in 100 us, then lowers and raises EN. Every one of them prints vce_max_v.
 
-After extraction (signoff runs of 2026-12-23, with the rsil mixer loads) the detector draws at most 5.15 mA without input and 5.16 mA with 40 mV, matches 100 ohm to -22.4 dB, is flat to 0.63 dB from 2 to 6 GHz, draws 0.11 uA with EN low, and keeps every HBT at or under 1.41 V in the dc, match, flat and law benches. The mixer outputs sit at 3.058, 2.573 and 3.465 V at typical, slow_hot and fast_cold (drops of 0.242, 0.397 and 0.165 V). The core's conversion at 40 mV is 2.48, 2.42 and 2.54 mV, against 2.49, 1.84 and 3.32 mV with the rppd loads (the same law bench on the earlier design). The fitted exponent is 1.997, 1.995 and 2.021. Two of the detector's rows are open in signoff/pending. The law deviates by 2.32 % at fast_cold, where it expands, and the conversion figures show that the buffer expands there while the core compresses. The expansion grows with the buffer's swing, since the same detector read 1.54 % with R_x at 1910 ohm. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. Every start-up run now reaches its end, the slow_hot run with the 100 us ramp included (5.00 mA). The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
+After extraction (signoff runs of 2026-12-23, with the rsil mixer loads) the detector draws at most 5.15 mA without input and 5.16 mA with 40 mV, matches 100 ohm to -22.4 dB, is flat to 0.63 dB from 2 to 6 GHz, draws 0.11 uA with EN low, and keeps every HBT at or under 1.41 V in the dc, match, flat and law benches. The mixer outputs sit at 3.058, 2.573 and 3.465 V at typical, slow_hot and fast_cold (drops of 0.242, 0.397 and 0.165 V). The core's conversion at 40 mV is 2.48, 2.42 and 2.54 mV, against 2.49, 1.84 and 3.32 mV with the rppd loads (the same law bench on the earlier design). The fitted exponent is 1.997, 1.995 and 2.021. Two of the detector's rows are open in signoff/pending. Against n = 2 with the scale from the 2.5 and 5 mV readings, the law deviates by -0.75, -1.01 and +4.32 % at typical, slow_hot and fast_cold (CI run of the rsil loads, read again with the present post step), so it misses at slow_hot by a hair and at fast_cold by far. The conversion figures show that the buffer expands at fast_cold while the core compresses, and the expansion grows with the buffer's swing, since the same detector read 1.54 % against a fitted square law with R_x at 1910 ohm, against 2.32 % at 1790 ohm. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. Every start-up run now reaches its end, the slow_hot run with the 100 us ramp included (5.00 mA). The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
 
 Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
 
@@ -150,7 +150,7 @@ Magic extracts no resistance in the wires to an npn13G2, so the extracted mixer 
     make mc       # the chain bench over 200 mismatch samples (MC_SAMPLES, MC_SEED), summary in char/chain_mc.md and doc/sizing.md
     make noise-split  # the noise split that sizes the mixer tail and each device's share, in char/noise_split.csv, char/noise_shares.csv and doc/sizing.md
 
-`bin/fog-gauge --help` lists the tool's commands.
+`bin/fog-gauge --help` lists the tool's commands. A test that fails on the committed design and is open in signoff/pending is named in tests/misses with its reason; make test prints it as a listed miss and does not count it, and fails once it passes, so that the list stays true.
 
 The flow needs tclsh 8.6 with tcllib, GNU make, patch, Magic 8.3, KLayout 0.30 with its Python module (as $PYTHON_EXE), netgen, ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. Every IHP run sets PDK=ihp-sg13g2 itself, because these machines set PDK=sky130A.
 
