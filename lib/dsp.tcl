@@ -155,7 +155,8 @@ proc dsp::law_deviation {amplitudes readings scale_amplitudes top} {
         set weighted [expr {$weighted + $reading * $amplitude ** 2}]
         set fourth [expr {$fourth + double($amplitude) ** 4}]
     }
-    set scale [expr {$fourth > 0 ? $weighted / $fourth : 0.0}]
+    # readings this small underflow in r A^2
+    set scale [expr {$weighted / $fourth}]
     if {$scale == 0} {
         error "law deviation: the scale is zero"
     }
