@@ -46,14 +46,8 @@ cadcn outn 0 {adc_load}
 
 * The zero reading is a small difference of large node voltages, so the
 * default reltol leaves it tens of millivolts off.
-* The chain takes the sparse solver, although KLU is about three times as
-* fast on the extracted cells. The extracted rsil loads set postsim=1,
-* which leaves their heads at zero ohm, and the kit's r3_cmc then writes
-* each head as a voltage branch. KLU failed the operating point of 8 of 40
-* mismatch samples that way in one sign-off run, and with pivrel raised to
-* 0.1, 0.5 or 1 other samples failed in turn. The same searches converged
-* with postsim=0, and the sparse solver converged on every sample.
-.option sparse reltol=1e-4
+* The trim search picks the solver (benches/trim_search.inc).
+.option reltol=1e-4
 
 * collector-emitter voltage of every HBT over the whole run
 .meas tran vce_a1 max par('v(lon)-v(xsplitter.lo_e1)')

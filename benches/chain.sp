@@ -2,7 +2,7 @@ chain: bias, splitter, mixer core, filter and buffer, trimmed, at zero and 2 A2
 
 * A is the amplitude at the inputs, and the step readings are taken ahead of
 * the output poles. The rows need only the zero and 2 A2 readings, so the
-* run holds no other amplitude, which keeps it short on the sparse solver.
+* run holds no other amplitude, which keeps it short.
 .include "$ROOT/benches/sizes.inc"
 .param freq=4e9 first=20n segment=60n window=5n
 

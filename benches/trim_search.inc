@@ -1,6 +1,16 @@
 * Offset trim search at zero signal
 * Include before the bench's own .control block: ngspice 45 runs the .control blocks of a deck and its includes in deck order.
+* The operating points run on the sparse solver and the transient after the
+* search on KLU, about four times as fast on the extracted detector. KLU
+* failed or misplaced the operating point of some extracted mismatch
+* samples, whose rsil loads write their heads as voltage branches, unless
+* gmin was raised from 1e-12 to 1e-10 S, which moved the reading of one
+* sample by 24 uV. Every operating point here needed gmin stepping after a
+* hundred failed direct iterations, so noopiter starts there: one search
+* took 25 CPU s against 107.
+.option noopiter gmin=1e-10
 .control
+option sparse
 * search state
 * Every op opens a new plot, and a vector made after one op is out of reach
 * after the next, so all of them are made here in the constant plot.
@@ -87,4 +97,5 @@ end
 * leave only the code set
 unlet aim tie high start direction sign steps reading found code pin zero
 destroy all
+option klu
 .endc

@@ -5,9 +5,10 @@
 # stands right. The chain crosses names on the way (xm2p drives s2n), so the
 # halves are found from the nets and not from the names. Shared devices sit
 # on the line. Rows stack from the top down, each between a gate channel above
-# and a source and drain channel below, as in bias. A net of one half has
-# its tracks in that half only, level with its twin's, and metal4 spines in
-# a band along the line join the tracks of each net.
+# and a source and drain channel below, as in bias. MOS rows are filled
+# tallest fingers first, so that a row holds fingers of like height. A net
+# of one half has its tracks in that half only, level with its twin's, and
+# metal4 spines in a band along the line join the tracks of each net.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib netlist.tcl]
@@ -30,8 +31,7 @@ proc terminal_nets {name} {
     set instance [instance $name]
     set nodes [dict get $instance nodes]
     switch [dict get $instance model] {
-        rppd { return [lrange $nodes 0 1] }
-        cap_cmim { return [lrange $nodes 0 0] }
+        rppd - rsil - cap_cmim { return [lrange $nodes 0 1] }
         default { return [lrange $nodes 0 2] }
     }
 }
@@ -43,17 +43,21 @@ set via_half 0.15
 set stub_half 0.15
 set pad_half 0.36
 set ring_width 0.6
-set device_gap 0.6
+# Neighbours in a row stand 2 um apart, so that their thick-oxide layers,
+# 0.27 um past the diffusion, stay more than 0.86 um apart. Nearer ones are
+# merged by Magic, which leaves slivers between tall devices that TGO.e and
+# TGO.f refuse.
+set device_gap 2.0
 set group_gap 2.0
 set ring_gap 1.2
 set channel_margin 0.6
 set spine_pitch 0.8
 set spine_margin 3.0
 set row_reach 45.0
-set resistor_pitch 3.0
+set row_ratio 0.5
+set resistor_pitch {rsil 1.5 rppd 3.0}
 set resistor_margin 2.5
-set longest_segment 40.0
-set dac_columns 16
+set longest_segment {rsil 100.0 rppd 40.0}
 
 set wide {vss 1.2 vdd 1.2}
 proc track_width {net} {
@@ -72,24 +76,31 @@ proc mos_half {device} {
     return [expr {[dict get $device nf] * [finger_pitch [dict get $device l]] / 2.0 + 0.15}]
 }
 
-# A resistor longer than longest_segment is drawn as equal segments in
-# series, which LVS merges back into one; the inner heads get nets of their
-# own. Each joint adds the contact resistance of two heads to the extracted
-# netlist.
+# model, w and l in um of a resistor
+proc resistor_size {name} {
+    set instance [instance $name]
+    set model [dict get $instance model]
+    if {$model ni {rsil rppd}} {
+        error "buffer layout: $name is $model, not rsil or rppd"
+    }
+    return [list $model {*}[device_size buffer $name [dict create model $model count 1 params [dict get $instance params]] $model]]
+}
+
+# A resistor longer than its model's longest_segment is drawn as equal
+# segments in series, which LVS merges back into one; the inner heads get
+# nets of their own. Each joint adds the contact resistance of two heads to
+# the extracted netlist.
 proc segment_count {name} {
     global longest_segment
-    set instance [instance $name]
-    lassign [rppd_size buffer $name [dict create model rppd count 1 params [dict get $instance params]]] w l
-    return [expr {int(ceil($l / $longest_segment - 1e-9))}]
+    lassign [resistor_size $name] model w l
+    return [expr {int(ceil($l / [dict get $longest_segment $model] - 1e-9))}]
 }
 
 # Swap exchanges the resistor's two nets, and start 1 stands its first
 # segment the other way up.
 proc resistor {name swap start} {
     set instance [instance $name]
-    if {[dict get $instance model] ne "rppd"} {
-        error "buffer layout: $name is [dict get $instance model], not rppd"
-    }
+    lassign [resistor_size $name] model w l
     lassign [dict get $instance nodes] first second body
     if {$body ne "vss"} {
         error "buffer layout: $name must have its body on vss"
@@ -97,7 +108,6 @@ proc resistor {name swap start} {
     if {$swap} {
         lassign [list $second $first] first second
     }
-    lassign [rppd_size buffer $name [dict create model rppd count 1 params [dict get $instance params]]] w l
     set count [segment_count $name]
     set nodes [list $first]
     for {set index 1} {$index < $count} {incr index} {
@@ -113,7 +123,7 @@ proc resistor {name swap start} {
         set bottom [expr {$flipped ? $near : $far}]
         lappend segments [dict create top $top bottom $bottom]
     }
-    return [dict create name $name w $w l [snap [expr {$l / $count}]] segments $segments]
+    return [dict create name $name model $model w $w l [snap [expr {$l / $count}]] segments $segments]
 }
 
 # A net on two resistor heads and nothing else is joined in the row.
@@ -152,11 +162,8 @@ proc chain_orientation {names} {
 proc capacitor {name} {
     set instance [instance $name]
     lassign [dict get $instance nodes] top bottom
-    if {$bottom ne "vss"} {
-        error "buffer layout: $name must have its bottom plate on vss"
-    }
     set side [cmim_side buffer $name [dict create model cap_cmim count 1 params [dict get $instance params]]]
-    return [dict create name $name net $top size $side]
+    return [dict create name $name top $top bottom $bottom size $side]
 }
 
 # Each row is a centre group on the line and pairs placed outwards from
@@ -164,7 +171,8 @@ proc capacitor {name} {
 set rows {}
 proc mos_row {name centre pairs} {
     global rows
-    lappend rows [dict create name $name kind mos centre $centre pairs $pairs]
+    set rail [expr {[string match pmos* $name] ? "vdd" : "vss"}]
+    lappend rows [dict create name $name kind mos rail $rail centre $centre pairs $pairs]
 }
 
 # Twins are named alike but for p and n, as xm1p and xm1n or xr3p_2 and
@@ -248,7 +256,7 @@ proc unpaired {names} {
 }
 
 # devices by kind, in netlist order
-set kinds [dict create sg13_hv_pmos {} sg13_hv_nmos {} rppd {} cap_cmim {}]
+set kinds [dict create sg13_hv_pmos {} sg13_hv_nmos {} rsil {} rppd {} cap_cmim {}]
 foreach name [dict keys $instances] {
     set model [dict get [instance $name] model]
     if {![dict exists $kinds $model]} {
@@ -256,15 +264,16 @@ foreach name [dict keys $instances] {
     }
     dict lappend kinds $model $name
 }
+set reference xtn
 set units [concat [names xu*] [names xv*]]
 set switches [concat [names xb*] [names xh*] xts xtoff]
-foreach name [concat $switches xtn] {
+foreach name [concat $switches $reference] {
     instance $name
 }
 set signal {}
 set shared {}
 foreach name [dict get $kinds sg13_hv_nmos] {
-    if {$name in $units || $name in $switches || $name eq "xtn"} {
+    if {$name in $units || $name in $switches || $name eq $reference} {
         continue
     }
     if {[dict exists $pair_of $name]} {
@@ -274,105 +283,120 @@ foreach name [dict get $kinds sg13_hv_nmos] {
     }
 }
 
-set pmos [dict get $kinds sg13_hv_pmos]
-mos_row pmos [unpaired $pmos] [left_pairs $pmos]
-
-# NMOS pairs fill rows in netlist order up to row_reach a side, and the
-# shared NMOS devices are dealt out over the centres of those rows.
-set signal_rows {}
-set row_pairs {}
-set width 0.0
-foreach pair [left_pairs $signal] {
-    set half [expr {2 * [mos_half [entry [lindex $pair 0]]] + $device_gap}]
-    if {[llength $row_pairs] && $width + $half > $row_reach} {
-        lappend signal_rows $row_pairs
-        set row_pairs {}
-        set width 0.0
+# Pairs fill rows tallest fingers first, up to row_reach a side. A row also
+# ends where the fingers fall under row_ratio of its tallest, because every
+# device hangs from the row's top and a short one leaves the rest empty.
+# Each shared device joins the row of the shortest fingers that still holds
+# its own.
+proc fill_rows {prefix centre pairs} {
+    global row_reach row_ratio device_gap
+    set sorted [lsort -real -decreasing -index 0 [lmap pair $pairs {
+        list [dict get [entry [lindex $pair 0]] finger] $pair
+    }]]
+    set groups {}
+    set group {}
+    set width 0.0
+    set tallest 0.0
+    foreach item $sorted {
+        lassign $item finger pair
+        set half [expr {2 * [mos_half [entry [lindex $pair 0]]] + $device_gap}]
+        if {[llength $group] && ($width + $half > $row_reach || $finger < $row_ratio * $tallest)} {
+            lappend groups [list $tallest $group]
+            set group {}
+            set width 0.0
+        }
+        if {![llength $group]} {
+            set tallest $finger
+        }
+        lappend group $pair
+        set width [expr {$width + $half}]
     }
-    lappend row_pairs $pair
-    set width [expr {$width + $half}]
+    if {[llength $group]} {
+        lappend groups [list $tallest $group]
+    }
+    if {![llength $groups]} {
+        lappend groups [list 0.0 {}]
+    }
+    set members [lrepeat [llength $groups] {}]
+    foreach name $centre {
+        set finger [dict get [entry $name] finger]
+        set chosen 0
+        set index 0
+        foreach item $groups {
+            if {[lindex $item 0] >= $finger} {
+                set chosen $index
+            }
+            incr index
+        }
+        lset members $chosen [concat [lindex $members $chosen] [list $name]]
+    }
+    set index 0
+    foreach item $groups centre_names $members {
+        mos_row $prefix$index $centre_names [lindex $item 1]
+        incr index
+    }
 }
-if {[llength $row_pairs]} {
-    lappend signal_rows $row_pairs
-}
-if {![llength $signal_rows]} {
+
+set pmos [dict get $kinds sg13_hv_pmos]
+fill_rows pmos [unpaired $pmos] [left_pairs $pmos]
+if {![llength [left_pairs $signal]]} {
     error "buffer layout: the netlist has no NMOS pairs"
 }
-set share [expr {([llength $shared] + [llength $signal_rows] - 1) / [llength $signal_rows]}]
-set index 0
-foreach pairs $signal_rows {
-    mos_row signal$index [lrange $shared [expr {$index * $share}] [expr {($index + 1) * $share - 1}]] $pairs
-    incr index
-}
+fill_rows signal $shared [left_pairs $signal]
 
-foreach {model kind} {rppd resistors cap_cmim capacitors} {
-    if {![llength [dict get $kinds $model]]} {
-        error "buffer layout: the netlist has no $kind"
+# one row for each resistor model
+foreach model {rsil rppd} {
+    set names [dict get $kinds $model]
+    if {[llength $names]} {
+        lappend rows [dict create name $model kind resistors model $model centre [unpaired $names] pairs [left_pairs $names]]
     }
 }
-set resistors [dict get $kinds rppd]
-lappend rows [dict create name resistors kind resistors centre [unpaired $resistors] pairs [left_pairs $resistors]]
 set caps [dict get $kinds cap_cmim]
+if {![llength $caps]} {
+    error "buffer layout: the netlist has no capacitors"
+}
 if {[llength [unpaired $caps]]} {
     error "buffer layout: capacitor [lindex [unpaired $caps] 0] has no twin"
 }
 lappend rows [dict create name caps kind caps centre {} pairs [left_pairs $caps]]
 mos_row switches $switches {}
-mos_row reference xtn {}
 
-set groups [dict create]
-foreach name $units {
-    regexp {^x([uv][0-9]+)_} $name -> group
-    dict lappend groups $group $name
-}
-set counts {}
-dict for {group members} $groups {
-    lappend counts $group [llength $members]
-}
-set units {}
-set taken [dict create]
-foreach group [interleave $counts] {
-    dict incr taken $group
-    lappend units [lindex [dict get $groups $group] [dict get $taken $group]-1]
-}
-
+# Trim DAC: the reference on the line and the units out from it, the
+# widest nearest, alternately right and left.
 set unit [mos [lindex $units 0]]
 foreach name $units {
     set device [mos $name]
-    foreach key {model finger l nf} {
+    foreach key {model l} {
         if {[dict get $device $key] ne [dict get $unit $key]} {
             error "buffer layout: trim unit $name differs from [lindex $units 0] in $key"
         }
     }
     lassign [dict get $device nodes] drain gate source body
-    if {$gate ne "tn" || $source ne "vss"} {
-        error "buffer layout: trim unit $name must have its gate on tn and source on vss"
+    if {$gate ne [lindex [dict get [mos $reference] nodes] 0] || $source ne "vss"} {
+        error "buffer layout: trim unit $name must have its gate on the reference and its source on vss"
     }
 }
-set unit_dummy [list dummy [dict get $unit model] [dict get $unit finger] [dict get $unit l]]
-# The short last row is filled out with dummies, so that the array stays
-# rectangular.
-set dac_rows [expr {([llength $units] + $dac_columns - 1) / $dac_columns}]
-for {set row 0} {$row < $dac_rows} {incr row} {
-    set members [lrange $units [expr {$row * $dac_columns}] [expr {($row + 1) * $dac_columns - 1}]]
-    set items [concat [list $unit_dummy] $members [list $unit_dummy]]
-    for {set fill [llength $members]} {$fill < $dac_columns} {incr fill} {
-        lappend items $unit_dummy
+set by_width [lsort -real -decreasing -index 0 [lmap name $units {list [dict get [mos $name] w] $name}]]
+set left_units {}
+set right_units {}
+foreach item $by_width {
+    if {[llength $right_units] <= [llength $left_units]} {
+        lappend right_units [lindex $item 1]
+    } else {
+        set left_units [linsert $left_units 0 [lindex $item 1]]
     }
-    mos_row dac$row $items {}
 }
+mos_row dac [concat $left_units $reference $right_units] {}
 
 # every device of the netlist in exactly one row
 set placed {}
 foreach row $rows {
     foreach item [concat [dict get $row centre] {*}[dict get $row pairs]] {
-        if {[lindex $item 0] ne "dummy"} {
-            instance $item
-            if {$item in $placed} {
-                error "buffer layout: $item is placed twice"
-            }
-            lappend placed $item
+        instance $item
+        if {$item in $placed} {
+            error "buffer layout: $item is placed twice"
         }
+        lappend placed $item
     }
 }
 foreach name [dict keys $instances] {
@@ -421,6 +445,7 @@ proc place_mos_row {row} {
 
 proc place_resistor_row {row} {
     global resistor_pitch group_gap
+    set pitch [dict get $resistor_pitch [dict get $row model]]
     set names [dict get $row centre]
     set centre [lmap name $names orientation [chain_orientation $names] {resistor $name {*}$orientation}]
     set count 0
@@ -428,29 +453,30 @@ proc place_resistor_row {row} {
         incr count [llength [dict get $item segments]]
     }
     set entries {}
-    set x [expr {-($count - 1) * $resistor_pitch / 2.0}]
+    set x [expr {-($count - 1) * $pitch / 2.0}]
     foreach item $centre {
         set places {}
         foreach segment [dict get $item segments] {
             lappend places $x
-            set x [expr {$x + $resistor_pitch}]
+            set x [expr {$x + $pitch}]
         }
         lappend entries [dict replace $item places $places side c]
     }
-    set edge [expr {$count ? ($count - 1) * $resistor_pitch / 2.0 + $group_gap : $group_gap / 2.0}]
+    set edge [expr {$count ? ($count - 1) * $pitch / 2.0 + $group_gap : $group_gap / 2.0}]
     set pairs [dict get $row pairs]
     foreach pair $pairs orientation [chain_orientation [lmap pair $pairs {lindex $pair 0}]] {
         lassign $pair left_name right_name
         set left [resistor $left_name {*}$orientation]
         set right [resistor $right_name {*}$orientation]
-        if {[dict get $left w] != [dict get $right w] || [dict get $left l] != [dict get $right l]} {
+        if {[dict get $left model] ne [dict get $right model] || [dict get $left w] != [dict get $right w]
+                || [dict get $left l] != [dict get $right l]} {
             error "buffer layout: $left_name and $right_name differ"
         }
         set places {}
         foreach segment [dict get $left segments] {
-            set x [expr {$edge + $resistor_pitch / 2.0}]
+            set x [expr {$edge + $pitch / 2.0}]
             lappend places $x
-            set edge [expr {$edge + $resistor_pitch}]
+            set edge [expr {$edge + $pitch}]
         }
         lappend entries [dict replace $left places [lmap x $places {expr {-$x}}] side l]
         lappend entries [dict replace $right places $places side r]
@@ -473,6 +499,16 @@ proc place_cap_row {row} {
     return $entries
 }
 
+proc row_named {name} {
+    global rows
+    foreach row $rows {
+        if {[dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    error "buffer layout: no row $name"
+}
+
 set entries [dict create]
 foreach row $rows {
     set name [dict get $row name]
@@ -483,12 +519,18 @@ foreach row $rows {
     }
 }
 
-# heads that meet in the row
+# heads that meet in a row
 set heads [dict create]
-foreach item [dict get $entries resistors] {
-    foreach segment [dict get $item segments] x [dict get $item places] {
-        foreach end {top bottom} {
-            dict lappend heads [dict get $segment $end] [list $x $end [dict get $item l]]
+foreach row $rows {
+    if {[dict get $row kind] ne "resistors"} {
+        continue
+    }
+    set name [dict get $row name]
+    foreach item [dict get $entries $name] {
+        foreach segment [dict get $item segments] x [dict get $item places] {
+            foreach end {top bottom} {
+                dict lappend heads [dict get $segment $end] [list $x $end [dict get $item l] $name]
+            }
         }
     }
 }
@@ -498,10 +540,10 @@ dict for {net places} $heads {
         continue
     }
     lassign $places first second
-    lassign $first x1 end1 length1
-    lassign $second x2 end2 length2
-    if {[llength $places] == 2 && $end1 eq $end2 && ($end1 eq "top" || $length1 == $length2)
-            && abs(abs($x1 - $x2) - $resistor_pitch) < 1e-6} {
+    lassign $first x1 end1 length1 row1
+    lassign $second x2 end2 length2 row2
+    if {[llength $places] == 2 && $row1 eq $row2 && $end1 eq $end2 && ($end1 eq "top" || $length1 == $length2)
+            && abs(abs($x1 - $x2) - [dict get $resistor_pitch [dict get [row_named $row1] model]]) < 1e-6} {
         dict set joined $net $places
     } elseif {[string first . $net] >= 0} {
         error "buffer layout: the segments of $net are not side by side"
@@ -534,30 +576,31 @@ foreach row $rows {
                 channel_net ${name}_side $drain [dict get $device side]
                 channel_net ${name}_side $source [dict get $device side]
             }
-            set rail [expr {$name eq "pmos" ? "vdd" : "vss"}]
-            channel_net ${name}_side $rail c
+            channel_net ${name}_side [dict get $row rail] c
         }
         resistors {
-            lappend channel_order resistor_top $name resistor_bottom
-            dict set channels resistor_top {}
-            dict set channels resistor_bottom {}
+            lappend channel_order ${name}_top $name ${name}_bottom
+            dict set channels ${name}_top {}
+            dict set channels ${name}_bottom {}
             foreach item [dict get $entries $name] {
                 foreach segment [dict get $item segments] {
                     foreach end {top bottom} {
                         set net [dict get $segment $end]
                         if {![dict exists $joined $net]} {
-                            channel_net resistor_$end $net [dict get $item side]
+                            channel_net ${name}_$end $net [dict get $item side]
                         }
                     }
                 }
             }
         }
         caps {
-            lappend channel_order $name
+            lappend channel_order caps_top $name
+            dict set channels caps_top {}
             foreach item [dict get $entries $name] {
-                channel_net resistor_bottom [dict get $item net] [dict get $item side]
+                foreach plate {top bottom} {
+                    channel_net caps_top [dict get $item $plate] [dict get $item side]
+                }
             }
-            channel_net resistor_bottom vss c
         }
     }
 }
@@ -588,8 +631,8 @@ proc terminals {item} {
     if {[dict exists $item nets]} {
         return [dict get $item nets]
     }
-    if {[dict exists $item net]} {
-        return [list [dict get $item net]]
+    if {[dict exists $item size]} {
+        return [list [dict get $item top] [dict get $item bottom]]
     }
     return [concat {*}[lmap segment [dict get $item segments] {dict values $segment}]]
 }
@@ -699,11 +742,12 @@ dict set entries caps $placed_caps
 proc row_height {name} {
     global entries ring_gap ring_width resistor_margin
     set list [dict get $entries $name]
-    if {$name eq "resistors"} {
+    set kind [dict get [row_named $name] kind]
+    if {$kind eq "resistors"} {
         set longest [tcl::mathfunc::max {*}[lmap item $list {dict get $item l}]]
         return [expr {2 * $resistor_margin + $longest}]
     }
-    if {$name eq "caps"} {
+    if {$kind eq "caps"} {
         return [expr {2.0 + [tcl::mathfunc::max {*}[lmap item $list {dict get $item size}]] + 1.2 + 1.0}]
     }
     set tallest [tcl::mathfunc::max {*}[lmap device $list {dict get $device finger}]]
@@ -795,7 +839,7 @@ proc draw_mos_row {row devices} {
     set right $outer
     set ring_top [dict get $row_tops $row]
     set ring_bottom [dict get $row_bottoms $row]
-    if {$row eq "pmos"} {
+    if {[dict get [row_named $row] rail] eq "vdd"} {
         rect nwell [expr {$left - 0.5}] [expr {$ring_bottom - 0.5}] [expr {$right + 0.5}] [expr {$ring_top + 0.5}]
         tap_ring nsd nsc $left $ring_bottom $right $ring_top
         set rail vdd
@@ -816,21 +860,28 @@ foreach row $rows {
     }
 }
 
-# resistor row, hanging from its top; a net between two neighbouring
-# heads is a metal2 bar, labelled when the netlist names it
-set resistor_top [expr {[dict get $row_tops resistors] - $resistor_margin}]
+# resistor rows, each hanging from its top; a net between two
+# neighbouring heads is a metal2 bar, labelled when the netlist names it
 set head_places [dict create]
-foreach item [dict get $entries resistors] {
-    set name [dict get $item name]
-    set index 0
-    foreach segment [dict get $item segments] x [dict get $item places] {
-        lassign [place_rppd ${name}_[incr index] [dict get $item w] [dict get $item l] $x $resistor_top -1] top_head bottom_head
-        foreach end {top bottom} y [list $top_head $bottom_head] {
-            set net [dict get $segment $end]
-            if {[dict exists $joined $net]} {
-                dict lappend head_places $net [list $x $y]
-            } else {
-                channel_stub resistor_$end $net $x $y
+foreach row $rows {
+    if {[dict get $row kind] ne "resistors"} {
+        continue
+    }
+    set row_name [dict get $row name]
+    set resistor_top [expr {[dict get $row_tops $row_name] - $resistor_margin}]
+    foreach item [dict get $entries $row_name] {
+        set name [dict get $item name]
+        set index 0
+        foreach segment [dict get $item segments] x [dict get $item places] {
+            lassign [place_resistor [dict get $item model] ${name}_[incr index] [dict get $item w] [dict get $item l] \
+                $x $resistor_top -1] top_head bottom_head
+            foreach end {top bottom} y [list $top_head $bottom_head] {
+                set net [dict get $segment $end]
+                if {[dict exists $joined $net]} {
+                    dict lappend head_places $net [list $x $y]
+                } else {
+                    channel_stub ${row_name}_$end $net $x $y
+                }
             }
         }
     }
@@ -846,13 +897,13 @@ dict for {net places} $head_places {
 }
 
 # Capacitors under the resistors. The bottom plate rises on a metal5 tab
-# to the vss track, and the top plate's metal6 rises past the plate to a
-# via5 over the output's track; the right one is drawn as the mirror of
-# the left.
+# to its track, and the top plate's metal6 rises past the plate to a via5
+# over its own track; the right one is drawn as the mirror of the left.
 set plate_top [expr {[dict get $row_tops caps] - 2.0}]
 foreach capacitor [dict get $entries caps] {
     set name [dict get $capacitor name]
-    set net [dict get $capacitor net]
+    set top_net [dict get $capacitor top]
+    set bottom_net [dict get $capacitor bottom]
     set centre_x [dict get $capacitor x]
     set plate [expr {[dict get $capacitor size] + 1.2}]
     set sense [expr {$centre_x < 0 ? 1 : -1}]
@@ -862,8 +913,8 @@ foreach capacitor [dict get $entries caps] {
         error "buffer layout: $name came out [expr {[lindex $outline 2] - [lindex $outline 0]}] um wide, not $plate"
     }
 
-    set line_y [dict get $tracks resistor_bottom.$net]
-    set vss_y [dict get $tracks resistor_bottom.vss]
+    set line_y [dict get $tracks caps_top.$top_net]
+    set bottom_y [dict get $tracks caps_top.$bottom_net]
     set top_x [snap [expr {$centre_x - $sense * $plate / 4.0}]]
     set tab_x [snap [expr {$centre_x + $sense * $plate / 4.0}]]
     rect m6 [expr {$top_x - 0.82}] $centre_y [expr {$top_x + 0.82}] [expr {$line_y + 0.82}]
@@ -872,13 +923,13 @@ foreach capacitor [dict get $entries caps] {
     pad via4 [expr {$top_x + $sense * 1.0}] $line_y
     rect m4 [expr {$top_x - $sense * 0.36}] [expr {$line_y - 0.36}] [expr {$top_x + $sense * 1.36}] [expr {$line_y + 0.36}]
     pad via3 $top_x $line_y
-    land resistor_bottom.$net $top_x
+    land caps_top.$top_net $top_x
 
-    rect m5 [expr {$tab_x - 0.5}] [expr {$plate_top - 0.1}] [expr {$tab_x + 0.5}] [expr {$vss_y + 0.5}]
-    pad via4 $tab_x $vss_y
-    rect m4 [expr {$tab_x - $sense * 1.36}] [expr {$vss_y - 0.36}] [expr {$tab_x + $sense * 0.36}] [expr {$vss_y + 0.36}]
-    pad via3 [expr {$tab_x - $sense * 1.0}] $vss_y
-    land resistor_bottom.vss [expr {$tab_x - $sense * 1.0}]
+    rect m5 [expr {$tab_x - 0.5}] [expr {$plate_top - 0.1}] [expr {$tab_x + 0.5}] [expr {$bottom_y + 0.5}]
+    pad via4 $tab_x $bottom_y
+    rect m4 [expr {$tab_x - $sense * 1.36}] [expr {$bottom_y - 0.36}] [expr {$tab_x + $sense * 0.36}] [expr {$bottom_y + 0.36}]
+    pad via3 [expr {$tab_x - $sense * 1.0}] $bottom_y
+    land caps_top.$bottom_net [expr {$tab_x - $sense * 1.0}]
 }
 
 # each track reaches out to its spines
@@ -928,6 +979,6 @@ dict for {net channel_list} $channel_count {
 }
 
 select top cell
-puts "buffer: [llength $units] trim units in $dac_rows rows, [llength $band] spines a side, bounds [box values]"
+puts "buffer: [llength $rows] rows, [llength $units] trim units, [llength $band] spines a side, bounds [box values]"
 save buffer
 gds write $gds_path

@@ -369,10 +369,18 @@ lassign [label_at xfilter vss] x y
 want_at filt.vss xfilter vss $fx2 $y power m5 right
 
 # The buffer's shared nets have a spine each side of its centre line, and
-# the right ones are used here, nearer the bias.
-foreach {port depth size top} {en 70 signal tm2 tail_buf 0 signal tm2 vdd 120 power tm2 vss 130 power tm1} {
-    lassign [label_at xbuffer $port] x y
-    set y [expr {$depth > 0 ? $by2 - $depth : $y}]
+# the right ones are used here, nearer the bias. The TopMetal2 lines of en
+# and tail_buf come in under the inputs, en above tail_buf, whose place is
+# its label, so that neither crosses the other's drop. The supply straps are
+# TopMetal1 and cross those drops.
+lassign [label_at xbuffer inp] x input_y
+lassign [label_at xbuffer tail_buf] x tail_buf_y
+if {$tail_buf_y > $input_y - 35.0} {
+    error "detector layout: the buffer's tail_buf label is not under its en landing"
+}
+foreach {port y size top} [list en [expr {$input_y - 30.0}] signal tm2 tail_buf $tail_buf_y signal tm2 \
+                               vdd [expr {$input_y - 60.0}] power tm1 vss [expr {$tail_buf_y - 22.0}] power tm1] {
+    lassign [label_at xbuffer $port] x
     want_at buf.$port xbuffer $port [expr {abs($x)}] $y $size $top none
 }
 foreach side {p n} {
@@ -632,14 +640,15 @@ foreach net {en tail_buf} column [list $en_x $tail_buf_x] drop {0 1.0} {
 }
 tag en m7 $en_x [expr {[spot_y bias.en] - 3.0}] $tm2_width
 
-# supply trunks and the straps into the buffer, vss under vdd on TopMetal1
+# supply trunks and the straps into the buffer on TopMetal1
 wire vdd m7 $trunk_width $vdd_x [expr {$ty2 - $trunk_width / 2.0}] $vdd_x $trunk_bottom_vdd
 lassign [spot bias.vdd] x y
 land_stack vdd bias.vdd m7 power
 wire vdd m7 4.0 $x $y $vdd_x $y
 lassign [spot buf.vdd] x y
-land_stack vdd buf.vdd m7 power
-wire vdd m7 $strap_width $x $y $vdd_x $y
+land_stack vdd buf.vdd m6 power
+wire vdd m6 $strap_width $x $y $vdd_x $y
+stack vdd $vdd_x $y m6 m7 power
 tag vdd m7 $vdd_x [expr {$ty2 - $trunk_width / 2.0}] $trunk_width
 
 wire vss m7 $trunk_width $vss_x [expr {$ty2 - $trunk_width / 2.0}] $vss_x $trunk_bottom_vss

@@ -7,7 +7,9 @@
 # column beyond a routing channel, first-section caps at the top. In the
 # channel each filter node rises on metal4 to metal6 and crosses to the top
 # plates of its caps. The bottom plates are joined down the column to a
-# metal5 vss rail under the cell, which also ties the ring.
+# metal5 vss rail under the cell, which also ties the ring. A second section
+# without caps ends its output on a metal6 pad in the column instead, where
+# the top cell lands as it would on a cap's top plate.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib netlist.tcl]
@@ -26,7 +28,7 @@ set roles {
     second_p {outp vss}
     second_n {outn vss}
 }
-set found [match_roles filter $devices $roles]
+set found [match_roles filter $devices $roles {second_p second_n}]
 
 set sizes [dict create]
 foreach {left right model} {load_p load_n rsil series_p series_n rppd} {
@@ -42,6 +44,9 @@ foreach {left right model} {load_p load_n rsil series_p series_n rppd} {
 # is read from a copy that stands for one of them.
 proc cap_bank {role} {
     global found
+    if {![dict exists $found $role]} {
+        return {0 0}
+    }
     set device [dict get $found $role]
     return [list [dict get $device count] [cmim_side filter $role [dict replace $device count 1]]]
 }
@@ -72,6 +77,7 @@ set plate_clearance 1.5
 set plate_margin 0.6
 set cap_gap 2.0
 set bar_half 2.0
+set landing_half 2.0
 set rail_height 2.0
 set top_half 0.82
 
@@ -85,7 +91,7 @@ set widest [expr {max($load_w, $series_w)}]
 set resistor_x [expr {$resistor_gap / 2.0 + $widest / 2.0}]
 set ring_x [expr {$resistor_x + $widest / 2.0 + $psd_margin + $ring_gap + $ring_width}]
 set riser_x [dict create in [expr {$ring_x + $channel_margin}] out [expr {$ring_x + $channel_margin + $column_pitch}]]
-set plate_widest [expr {max($first_side, $second_side) + 2 * $plate_margin}]
+set plate_widest [expr {max($first_side, $second_side, 2 * $landing_half) + 2 * $plate_margin}]
 set plate_x [expr {[dict get $riser_x out] + $riser_pad + $plate_clearance + $plate_widest / 2.0}]
 
 # cap column from the top down, as {role centre plate}
@@ -100,13 +106,21 @@ foreach {role count side} [list first $first_count $first_side second $second_co
 }
 set column_bottom [expr {$y + $cap_gap}]
 
+# output pad under the caps
+set column_end $column_bottom
+if {!$second_count} {
+    set landing_y [expr {$column_bottom - $cap_gap - $landing_half}]
+    set column_end [expr {$landing_y - $landing_half}]
+}
+
 # Each node crosses to the cap of its group nearest the other group.
 set centres [dict create]
 foreach entry $plates {
     lassign $entry role centre
     dict lappend centres $role $centre
 }
-set branch_y [dict create in [lindex [dict get $centres first] end] out [lindex [dict get $centres second] 0]]
+set output_y [expr {$second_count ? [lindex [dict get $centres second] 0] : $landing_y}]
+set branch_y [dict create in [lindex [dict get $centres first] end] out $output_y]
 
 # the junction of load and series resistor level with the first-section branch
 set junction_y [dict get $branch_y in]
@@ -176,7 +190,7 @@ set ring_bottom [expr {$out_y - $head_inset - $psd_margin - $ring_gap - $ring_wi
 ring [expr {-$ring_x}] $ring_bottom $ring_x $ring_top
 
 # vss rail under both the caps and the ring
-set rail_top [expr {min($column_bottom, $ring_bottom) - $cap_gap}]
+set rail_top [expr {min($column_end, $ring_bottom) - $cap_gap}]
 set rail_bottom [expr {$rail_top - $rail_height}]
 
 # caps, top plates of a group joined on metal6 and every bottom plate down
@@ -202,6 +216,13 @@ foreach sign {-1 1} side {p n} {
         set previous $entry
     }
     rect m5 [expr {$x - $bar_half}] $rail_top [expr {$x + $bar_half}] [expr {$column_bottom + $plate_margin / 2.0}]
+}
+if {!$second_count} {
+    foreach sign {-1 1} {
+        set x [expr {$sign * $plate_x}]
+        rect m6 [expr {$x - $landing_half}] [expr {$landing_y - $landing_half}] \
+            [expr {$x + $landing_half}] [expr {$landing_y + $landing_half}]
+    }
 }
 set cell_edge [expr {$plate_x + $plate_widest / 2.0}]
 rect m5 [expr {-$cell_edge}] $rail_bottom $cell_edge $rail_top

@@ -1,34 +1,39 @@
-# Sizing of the output buffer: three differential stages, a linear
-# transconductor of flipped followers, flipped followers with a level shift
-# at the outputs, the output poles, and the offset trim DAC (sign and seven
-# bits, the upper three as thermometer segments)
-#
-# The buffer inverts, because the mixer's DC output falls with the signal.
-# Its second stage has weak-inversion PMOS diode loads and a resistor tail,
-# so its gain goes as VT over the tail's drop and rises with temperature.
+# Output buffer: two degenerated stages, a transconductor of flipped
+# followers, output followers with the output poles, and the trim DAC
 
 namespace eval buffer {}
 
-proc buffer::resistor {kit table name ohms} {
-    set width [size::positive $table {buffer resistor_width_um}]
-    set grid [size::positive $table {rppd grid_um}]
-    set longest [size::positive $table {bias resistor_segment_um}]
-    lassign [bias::segments $kit $ohms $width $grid $longest] pieces length
-    return [list $width $length [expr {$pieces * [size::resistor_ohms $kit $width $length]}] $pieces]
+# Loads and degenerations carry the signal's DC current, so they are rsil,
+# whose flicker noise is near its thermal floor. Level shifts sit inside a
+# local loop, and the references set common-mode currents, so they stay in
+# the denser rppd.
+proc buffer::materials {} {
+    return {
+        degeneration rsil load rsil stage2_degeneration rsil stage2_load rsil
+        transconductor rsil stage4_load rsil
+        transconductor_shift rppd shift rppd stage4_reference rppd trim_reference rppd
+    }
 }
 
-# Segment j of the upper bits is on when TRIM<6:4> >= j. Each entry is the
+# {width length ohms pieces model}, in equal segments no longer than the
+# model's segment length
+proc buffer::resistor {kit table model ohms} {
+    set grid [size::positive $table {rppd grid_um}]
+    set material [expr {$model eq "rsil" ? [dict get $kit rsil] : $kit}]
+    set width [size::positive $table [list buffer ${model}_width_um]]
+    set longest [size::positive $table [list buffer ${model}_segment_um]]
+    lassign [bias::segments $material $ohms $width $grid $longest] pieces length
+    return [list $width $length [expr {$pieces * [size::resistor_ohms $material $width $length]}] $pieces $model]
+}
+
+# Segment j of the upper bits is on when TRIM<6:5> >= j. Each entry is the
 # switch network from the common trim node down to the segment, as a list of
 # paths, each path a list of gates in series.
 proc buffer::segment_paths {segment} {
     return [dict get {
-        1 {{trim4} {trim5} {trim6}}
-        2 {{trim5} {trim6}}
-        3 {{trim5 trim4} {trim6}}
-        4 {{trim6}}
-        5 {{trim6 trim4} {trim6 trim5}}
-        6 {{trim6 trim5}}
-        7 {{trim6 trim5 trim4}}
+        1 {{trim5} {trim6}}
+        2 {{trim6}}
+        3 {{trim6 trim5}}
     } $segment]
 }
 
@@ -36,14 +41,15 @@ proc buffer::design {spec kit} {
     set table $spec
     set steps {}
     set design [dict create]
-    foreach name {input stage2_input stage2_load stage3_input tail_unit bias_pmos bias_mirror bias_diode transconductor_follower transconductor_source transconductor_shunt follower follower_source level_shift output_shift shunt switch_nmos switch_pmos trim_unit trim_diode trim_pmos} {
+    foreach name {input stage2_input tail1 tail2 bias_pmos bias_mirror bias_diode transconductor_follower transconductor_source transconductor_shunt follower follower_source level_shift shift_diode output_shift shunt switch_nmos switch_pmos trim_unit trim_diode trim_pmos} {
         dict set design $name [bias::mos_size $table [list buffer $name]]
     }
-    foreach name {input_fingers stage2_input_fingers stage3_input_fingers follower_fingers shunt_fingers output_shunt_fingers stage2_load_fingers trim_diode_fingers tail_units} {
+    foreach name {input_fingers stage2_input_fingers tail1_fingers tail2_fingers follower_fingers shunt_fingers output_shunt_fingers transconductor_source_fingers} {
         dict set design $name [bias::count $table [list buffer $name]]
     }
-    foreach name {degeneration load stage3_load stage4_load transconductor transconductor_shift stage4_reference shift stage2_degeneration stage2_tail trim_reference} {
-        dict set design $name [buffer::resistor $kit $table $name [size::positive $table [list buffer ${name}_ohm]]]
+    dict set design trim_width_loss [size::positive $table {buffer trim_width_loss_um}]
+    foreach {name model} [buffer::materials] {
+        dict set design $name [buffer::resistor $kit $table $model [size::positive $table [list buffer ${name}_ohm]]]
     }
 
     # output pole
@@ -53,8 +59,9 @@ proc buffer::design {spec kit} {
     set cap_side [size::cmim_side [dict get $kit cmim] [size::positive $table {buffer output_cap_f}] $grid]
     set cap [size::cmim_farads [dict get $kit cmim] $cap_side]
     dict set design compensation [size::cmim_side [dict get $kit cmim] [size::positive $table {buffer compensation_f}] $grid]
+    dict set design bypass [size::cmim_side [dict get $kit cmim] [size::positive $table {buffer bypass_f}] $grid]
     set ohms [expr {1.0 / (2.0 * acos(-1) * $pole * ($cap + $adc))}]
-    dict set design pole [buffer::resistor $kit $table pole $ohms]
+    dict set design pole [buffer::resistor $kit $table rppd $ohms]
     dict set design pole_cap $cap_side
     lassign [dict get $design pole] width length drawn pieces
     set settle [expr {log(100.0) * $drawn * ($cap + $adc)}]
@@ -62,42 +69,91 @@ proc buffer::design {spec kit} {
         [list f_o "[format %g [expr {$pole / 1e6}]] MHz" C_o "cap_cmim $cap_side um, [format %.2f [expr {$cap * 1e12}]] pF" C_adc "[format %g [expr {$adc * 1e12}]] pF"] \
         [list R_o "$pieces x (w = $width um, l = $length um), [format %.1f [expr {$drawn / 1e3}]] kohm" "1 % settling" "[format %.2f [expr {$settle * 1e6}]] us"]]
 
-    # stage gains by hand, as drawn
-    set ohms {}
-    foreach name {degeneration load stage2_degeneration stage3_load stage4_load transconductor} {
-        dict set ohms $name [lindex [dict get $design $name] 2]
+    # stage gains by hand, as drawn, with the stage currents from the
+    # bias unit through the mirrors
+    set unit [size::positive $table {buffer buffer_tail_a}]
+    set mirror [expr {[buffer::width_over_length [dict get $design bias_mirror] 1] / [buffer::width_over_length [dict get $design bias_pmos] 1]}]
+    set line [expr {$unit * $mirror}]
+    set diode [buffer::width_over_length [dict get $design bias_diode] 1]
+    set tail1 [expr {$line * [buffer::width_over_length [dict get $design tail1] [dict get $design tail1_fingers]] / $diode}]
+    set tail2 [expr {$line * [buffer::width_over_length [dict get $design tail2] [dict get $design tail2_fingers]] / $diode}]
+    set vt [size::thermal_voltage 27]
+    set slope [size::positive $table {buffer slope_factor}]
+    foreach name {degeneration load stage2_degeneration stage2_load transconductor stage4_load} {
+        set $name [lindex [dict get $design $name] 2]
     }
-    lappend steps [list 5 "Buffer stages" "A1 = R_1 / (R_s1 + 1/g_m1), A2 = n V_T / (I_d2 R_s2), A3 = g_m3 R_3, A4 = R_4 / R_x" \
-        [concat {*}[lmap {name value} $ohms {list $name "[format %.3g [expr {$value / 1e3}]] kohm"}]] \
-        [list "A4" [format %.1f [expr {[dict get $ohms stage4_load] / [dict get $ohms transconductor]}]] \
-            "stage 2" "weak-inversion PMOS diode loads, so A2 rises with T against the quad's 1 / V_T"]]
+    set a1 [expr {$load / ($degeneration + 2.0 * $slope * $vt / $tail1)}]
+    set a2 [expr {$stage2_load / ($stage2_degeneration + 2.0 * $slope * $vt / $tail2)}]
+    set a4 [expr {2.0 * $stage4_load / $transconductor}]
+    dict set design currents [list tail1 $tail1 tail2 $tail2]
+    lappend steps [list 5 "Buffer stages" "A1 = R_1 / (R_s1 + n V_T / (I_t1 / 2)), A2 = R_2 / (R_s2 + n V_T / (I_t2 / 2)), A4 = 2 R_4 / R_x" \
+        [list I_t1 "[format %.0f [expr {$tail1 * 1e6}]] uA" I_t2 "[format %.0f [expr {$tail2 * 1e6}]] uA" n $slope \
+            R_1 "[format %.3g [expr {$load / 1e3}]] kohm" R_s1 "[format %.0f $degeneration] ohm" \
+            R_2 "[format %.3g [expr {$stage2_load / 1e3}]] kohm" R_s2 "[format %.0f $stage2_degeneration] ohm" \
+            R_4 "[format %.3g [expr {$stage4_load / 1e3}]] kohm" R_x "[format %.0f $transconductor] ohm"] \
+        [list A1 [format %.2f $a1] A2 [format %.2f $a2] A4 [format %.2f $a4] "A1 A2 A4" [format %.0f [expr {$a1 * $a2 * $a4}]] \
+            "drops at 27 C" "[format %.2f [expr {$tail1 / 2.0 * $load}]] V, [format %.2f [expr {$tail2 / 2.0 * $stage2_load}]] V"]]
 
     # trim DAC
     set reference [lindex [dict get $design trim_reference] 2]
-    set diode [dict get $design trim_diode]
-    set unit [dict get $design trim_unit]
-    set ratio [expr {(double([dict get $unit w]) / [dict get $unit l]) / ([dict get $design trim_diode_fingers] * double([dict get $diode w]) / [dict get $diode l])}]
+    set unit_ratio [expr {[buffer::width_over_length [dict get $design trim_unit] 1] / [buffer::width_over_length [dict get $design trim_diode] 1]}]
     lappend steps [list 8 "Trim unit" "I_u = (VDD - V_SG - V_GS) / R_b x (W/L)_u / (W/L)_d" \
-        [list R_b "[format %.1f [expr {$reference / 1e3}]] kohm" "(W/L)_u / (W/L)_d" [format %.4g $ratio]] \
-        [list "DAC" "TRIM<3:0> binary (1, 2, 4, 8 units), TRIM<6:4> as seven segments of 16 units, TRIM<7> the sign" "units" 127]]
+        [list R_b "[format %.1f [expr {$reference / 1e3}]] kohm" "(W/L)_u / (W/L)_d" [format %.4g $unit_ratio]] \
+        [list "DAC" "TRIM<4:0> binary (1 to 16 units, each one device), TRIM<6:5> as three segments of 32 units, TRIM<7> the sign" "units" 127]]
     dict set design steps $steps
     return $design
 }
 
-# A resistor longer than one segment is drawn as a chain of equal segments
-proc buffer::rppd {name nodes entry} {
-    lassign $entry width length drawn pieces
-    if {$pieces eq "" || $pieces == 1} {
-        return [list "$name [join $nodes] vss rppd w=[format %g $width]u l=[format %g $length]u"]
-    }
-    lassign $nodes from to
-    return [bias::resistor_chain [string range $name 1 end] $from $to [list $pieces $length] $width]
+proc buffer::width_over_length {size fingers} {
+    return [expr {$fingers * double([dict get $size w]) / [dict get $size l]}]
 }
 
-proc buffer::tails {stage design} {
+# One instance, or a chain of equal segments
+proc buffer::resistor_lines {name nodes entry} {
+    lassign $entry width length drawn pieces model
+    lassign $nodes from to
     set lines {}
-    for {set index 1} {$index <= [dict get $design tail_units]} {incr index} {
-        lappend lines [bias::mos_line xt${stage}_$index [list c$stage ng vss vss] sg13_hv_nmos [dict get $design tail_unit]]
+    for {set index 1} {$index <= $pieces} {incr index} {
+        set low [expr {$index == 1 ? $from : "[string range $name 1 end]_$index"}]
+        set high [expr {$index == $pieces ? $to : "[string range $name 1 end]_[expr {$index + 1}]"}]
+        set label [expr {$pieces == 1 ? $name : "${name}_$index"}]
+        lappend lines "$label $low $high vss $model w=[format %g $width]u l=[format %g $length]u"
+    }
+    return $lines
+}
+
+# The level shifts are bypassed, so the shunt gates follow the loop
+# without the pole of the shift and their own capacitance.
+proc buffer::cap_line {name nodes side} {
+    set side_um [format %g $side]
+    return "$name [join $nodes] cap_cmim w=${side_um}u l=${side_um}u"
+}
+
+# A trim device of count units is one instance. The kit's devices lose a
+# fixed width at their edges, so a group is drawn count times the unit's
+# effective width plus one loss, or its units would run 7 % strong.
+proc buffer::trim_device {name drain design count} {
+    set unit [dict get $design trim_unit]
+    set loss [dict get $design trim_width_loss]
+    set width [expr {round(($count * ([dict get $unit w] - $loss) + $loss) * 100.0) / 100.0}]
+    return [bias::mos_line $name [list $drain tn vss vss] sg13_hv_nmos [dict replace $unit w $width]]
+}
+
+# A degenerated NMOS pair with rsil loads on s<index>p and s<index>n. Stage
+# 2 crosses its drains so that the buffer inverts.
+proc buffer::stage {index inputs outputs design keys} {
+    lassign $keys pair degeneration tail load
+    lassign $inputs in_p in_n
+    lassign $outputs out_p out_n
+    set fingers [dict get $design ${pair}_fingers]
+    set lines {}
+    lappend lines [bias::mos_line xm${index}p [list $out_p $in_p e${index}p vss] sg13_hv_nmos [dict get $design $pair] $fingers]
+    lappend lines [bias::mos_line xm${index}n [list $out_n $in_n e${index}n vss] sg13_hv_nmos [dict get $design $pair] $fingers]
+    lappend lines {*}[buffer::resistor_lines xrs${index}p [list e${index}p c$index] [dict get $design $degeneration]]
+    lappend lines {*}[buffer::resistor_lines xrs${index}n [list e${index}n c$index] [dict get $design $degeneration]]
+    lappend lines [bias::mos_line xt$index [list c$index ng vss vss] sg13_hv_nmos [dict get $design $tail] [dict get $design ${tail}_fingers]]
+    foreach side {p n} {
+        lappend lines {*}[buffer::resistor_lines xr${index}$side [list vdd s${index}$side] [dict get $design $load]]
     }
     return $lines
 }
@@ -115,67 +171,48 @@ proc buffer::netlist {design generator} {
     lappend lines [bias::mos_line xsign_p {trim7b trim7 vdd vdd} $p [dict get $design switch_pmos]]
     lappend lines [bias::mos_line xsign_n {trim7b trim7 vss vss} $n [dict get $design switch_nmos]] ""
 
-    lappend lines "* bias lines from the bias generator's unit current"
-    lappend lines [bias::mos_line xpd {pg pg vdd vdd} $p [dict get $design bias_pmos] 2]
+    lappend lines "* bias lines"
+    lappend lines [bias::mos_line xpd {pg pg vdd vdd} $p [dict get $design bias_pmos]]
     lappend lines [bias::mos_line xpen {tail_buf en pg vss} $n [dict get $design switch_nmos]]
     lappend lines [bias::mos_line xpoff {pg en vdd vdd} $p [dict get $design switch_pmos]]
     lappend lines [bias::mos_line xpm {ng pg vdd vdd} $p [dict get $design bias_mirror]]
     lappend lines [bias::mos_line xnd {ng ng vss vss} $n [dict get $design bias_diode]]
     lappend lines [bias::mos_line xnoff {ng enb vss vss} $n [dict get $design switch_nmos]]
 
-    set fingers [dict get $design input_fingers]
-    lappend lines "" "* stage 1, degenerated, with the trim current into its loads"
-    lappend lines [bias::mos_line xm1p {s1p inp e1p vss} $n [dict get $design input] $fingers]
-    lappend lines [bias::mos_line xm1n {s1n inn e1n vss} $n [dict get $design input] $fingers]
-    lappend lines {*}[buffer::rppd xrs1p {e1p c1} [dict get $design degeneration]]
-    lappend lines {*}[buffer::rppd xrs1n {e1n c1} [dict get $design degeneration]]
-    lappend lines {*}[buffer::tails 1 $design]
-    lappend lines {*}[buffer::rppd xr1p {vdd s1p} [dict get $design load]]
-    lappend lines {*}[buffer::rppd xr1n {vdd s1n} [dict get $design load]]
+    lappend lines "" "* stage 1, with the trim current into its loads"
+    lappend lines {*}[buffer::stage 1 {inp inn} {s1p s1n} $design {input degeneration tail1 load}]
 
-    lappend lines "" "* stage 2, diode loads in weak inversion and a resistor tail"
-    set fingers [dict get $design stage2_input_fingers]
-    lappend lines [bias::mos_line xm2p {s2n s1p e2p vss} $n [dict get $design stage2_input] $fingers]
-    lappend lines [bias::mos_line xm2n {s2p s1n e2n vss} $n [dict get $design stage2_input] $fingers]
-    lappend lines {*}[buffer::rppd xrs2p {e2p c2} [dict get $design stage2_degeneration]]
-    lappend lines {*}[buffer::rppd xrs2n {e2n c2} [dict get $design stage2_degeneration]]
-    lappend lines {*}[buffer::rppd xrt2 {c2 c2s} [dict get $design stage2_tail]]
-    lappend lines [bias::mos_line xs2 {c2s en vss vss} $n [dict get $design switch_nmos]]
-    lappend lines [bias::mos_line xd2p {s2p s2p vdd vdd} $p [dict get $design stage2_load] [dict get $design stage2_load_fingers]]
-    lappend lines [bias::mos_line xd2n {s2n s2n vdd vdd} $p [dict get $design stage2_load] [dict get $design stage2_load_fingers]]
+    lappend lines "" "* stage 2"
+    lappend lines {*}[buffer::stage 2 {s1p s1n} {s2n s2p} $design {stage2_input stage2_degeneration tail2 stage2_load}]
 
-    lappend lines "" "* stage 3"
-    set fingers [dict get $design stage3_input_fingers]
-    lappend lines [bias::mos_line xm3p {s3n s2p c3 vss} $n [dict get $design stage3_input] $fingers]
-    lappend lines [bias::mos_line xm3n {s3p s2n c3 vss} $n [dict get $design stage3_input] $fingers]
-    lappend lines {*}[buffer::tails 3 $design]
-    lappend lines {*}[buffer::rppd xr3p {vdd s3p} [dict get $design stage3_load]]
-    lappend lines {*}[buffer::rppd xr3n {vdd s3n} [dict get $design stage3_load]]
-
-    lappend lines "" "* stage 4, flipped followers hold the inputs across R_x, and mirrors copy the current into the loads"
+    lappend lines "" "* stage 4, flipped followers hold stage 2's outputs across R_x, and cascoded mirrors copy the current into the loads"
     lappend lines "* With EN low every device on a mirror gate is off, so switches pull the gate and the level shift's input to vss. A gate left floating holds its charge, and the mirror its load current."
     set shunt_fingers [dict get $design shunt_fingers]
     foreach side {p n} {
-        lappend lines [bias::mos_line xg$side [list gx$side s3$side gv$side vss] $n [dict get $design transconductor_follower] 2]
-        lappend lines [bias::mos_line xgi$side [list gx$side pq vdd vdd] $p [dict get $design transconductor_source]]
+        lappend lines [bias::mos_line xg$side [list gx$side s2$side gv$side vss] $n [dict get $design transconductor_follower]]
+        lappend lines [bias::mos_line xgi$side [list gx$side pq vdd vdd] $p [dict get $design transconductor_source] [dict get $design transconductor_source_fingers]]
         lappend lines [bias::mos_line xgl$side [list vdd gx$side gk$side vss] $n [dict get $design level_shift]]
-        lappend lines {*}[buffer::rppd xrg$side [list gk$side gy$side] [dict get $design transconductor_shift]]
-        lappend lines [bias::mos_line xgk$side [list gy$side ng vss vss] $n [dict get $design level_shift]]
+        lappend lines {*}[buffer::resistor_lines xrg$side [list gk$side gy$side] [dict get $design transconductor_shift]]
+        lappend lines [buffer::cap_line xcg$side [list gk$side gy$side] [dict get $design bypass]]
+        lappend lines [bias::mos_line xgk$side [list gy$side nq vss vss] $n [dict get $design level_shift]]
         lappend lines [bias::mos_line xgd$side [list gy$side enb vss vss] $n [dict get $design switch_nmos]]
         lappend lines [bias::mos_line xgz$side [list gx$side enb vss vss] $n [dict get $design switch_nmos]]
         lappend lines [bias::mos_line xgs$side [list gv$side gy$side vss vss] $n [dict get $design transconductor_shunt] $shunt_fingers]
-        lappend lines [bias::mos_line xgo$side [list s4$side gy$side vss vss] $n [dict get $design transconductor_shunt] $shunt_fingers]
-        lappend lines {*}[buffer::rppd xr4$side [list vdd s4$side] [dict get $design stage4_load]]
+        lappend lines [bias::mos_line xgo$side [list go$side gy$side vss vss] $n [dict get $design transconductor_shunt] $shunt_fingers]
+        lappend lines [bias::mos_line xgc$side [list s4$side pg go$side vss] $n [dict get $design transconductor_shunt] $shunt_fingers]
+        lappend lines {*}[buffer::resistor_lines xr4$side [list vdd s4$side] [dict get $design stage4_load]]
     }
-    lappend lines {*}[buffer::rppd xrx {gvp gvn} [dict get $design transconductor]]
+    lappend lines {*}[buffer::resistor_lines xrx {gvp gvn} [dict get $design transconductor]]
     set side_um [format %g [dict get $design compensation]]
     lappend lines "xccp gxp vss cap_cmim w=${side_um}u l=${side_um}u"
     lappend lines "xccn gxn vss cap_cmim w=${side_um}u l=${side_um}u"
 
-    lappend lines "" "* stage 4 current, which grows with VDD so that the output common mode moves less"
-    lappend lines [bias::mos_line xqd {pq pq vdd vdd} $p [dict get $design transconductor_source]]
-    lappend lines {*}[buffer::rppd xrq {pq qs} [dict get $design stage4_reference]]
-    lappend lines [bias::mos_line xqs {qs en vss vss} $n [dict get $design switch_nmos]]
+    lappend lines "" "* stage 4 and level-shift currents, which grow with VDD, because the stage 2 and 4 loads hang from it"
+    lappend lines [bias::mos_line xqd {pq pq vdd vdd} $p [dict get $design transconductor_source] [dict get $design transconductor_source_fingers]]
+    lappend lines {*}[buffer::resistor_lines xrq {pq qs} [dict get $design stage4_reference]]
+    lappend lines [bias::mos_line xqs {qs en nq vss} $n [dict get $design switch_nmos]]
+    lappend lines [bias::mos_line xqn {nq nq vss vss} $n [dict get $design shift_diode]]
+    lappend lines [bias::mos_line xqnoff {nq enb vss vss} $n [dict get $design switch_nmos]]
     lappend lines [bias::mos_line xqoff {pq en vdd vdd} $p [dict get $design switch_pmos]]
 
     foreach side {p n} {
@@ -183,36 +220,33 @@ proc buffer::netlist {design generator} {
         lappend lines [bias::mos_line xf$side [list x$side s4$side drv$side vss] $n [dict get $design follower] [dict get $design follower_fingers]]
         lappend lines [bias::mos_line xfi$side [list x$side pg vdd vdd] $p [dict get $design follower_source]]
         lappend lines [bias::mos_line xfl$side [list vdd x$side k$side vss] $n [dict get $design output_shift]]
-        lappend lines {*}[buffer::rppd xrk$side [list k$side y$side] [dict get $design shift]]
-        lappend lines [bias::mos_line xfk$side [list y$side ng vss vss] $n [dict get $design level_shift]]
+        lappend lines {*}[buffer::resistor_lines xrk$side [list k$side y$side] [dict get $design shift]]
+        lappend lines [buffer::cap_line xck$side [list k$side y$side] [dict get $design bypass]]
+        lappend lines [bias::mos_line xfk$side [list y$side nq vss vss] $n [dict get $design level_shift]]
         lappend lines [bias::mos_line xfs$side [list drv$side y$side vss vss] $n [dict get $design shunt] [dict get $design output_shunt_fingers]]
         set compensation_um [format %g [dict get $design compensation]]
         lappend lines "xcx$side x$side vss cap_cmim w=${compensation_um}u l=${compensation_um}u"
         lappend lines [bias::mos_line xfo$side [list drv$side enb vss vss] $n [dict get $design switch_nmos]]
-        lappend lines {*}[buffer::rppd xro$side [list drv$side out$side] [dict get $design pole]]
+        lappend lines {*}[buffer::resistor_lines xro$side [list drv$side out$side] [dict get $design pole]]
         set side_um [format %g [dict get $design pole_cap]]
         lappend lines "xco$side out$side vss cap_cmim w=${side_um}u l=${side_um}u"
     }
 
     lappend lines "" "* trim reference"
     lappend lines [bias::mos_line xtp {tp tp vdd vdd} $p [dict get $design trim_pmos]]
-    lappend lines {*}[buffer::rppd xrb {tp tr} [dict get $design trim_reference]]
+    lappend lines {*}[buffer::resistor_lines xrb {tp tr} [dict get $design trim_reference]]
     lappend lines [bias::mos_line xts {tr en tn vss} $n [dict get $design switch_nmos]]
-    lappend lines [bias::mos_line xtn {tn tn vss vss} $n [dict get $design trim_diode] [dict get $design trim_diode_fingers]]
+    lappend lines [bias::mos_line xtn {tn tn vss vss} $n [dict get $design trim_diode]]
     lappend lines [bias::mos_line xtoff {tn enb vss vss} $n [dict get $design switch_nmos]]
 
-    lappend lines "" "* trim units, binary bits"
-    foreach bit {0 1 2 3} {
-        for {set index 1} {$index <= (1 << $bit)} {incr index} {
-            lappend lines [bias::mos_line xu${bit}_$index [list b$bit tn vss vss] $n [dict get $design trim_unit]]
-        }
+    lappend lines "" "* trim DAC, binary groups"
+    foreach bit {0 1 2 3 4} {
+        lappend lines [buffer::trim_device xu$bit b$bit $design [expr {1 << $bit}]]
         lappend lines [bias::mos_line xb$bit [list tsum trim$bit b$bit vss] $n [dict get $design switch_nmos]]
     }
-    lappend lines "" "* trim units, segments of the upper bits"
-    for {set segment 1} {$segment <= 7} {incr segment} {
-        for {set index 1} {$index <= 16} {incr index} {
-            lappend lines [bias::mos_line xv${segment}_$index [list h$segment tn vss vss] $n [dict get $design trim_unit]]
-        }
+    lappend lines "" "* trim DAC, segments of the upper bits"
+    foreach segment {1 2 3} {
+        lappend lines [buffer::trim_device xv$segment h$segment $design 32]
         set path_index 0
         foreach path [buffer::segment_paths $segment] {
             incr path_index

@@ -1,6 +1,5 @@
-# Sizing of the low-pass filter between the mixer and the buffer. Its first
-# section is the mixer load itself, an rsil with a cap_cmim to VSS, and an
-# rppd and a cap_cmim follow.
+# Low-pass filter between the mixer and the buffer: the mixer load with a
+# cap_cmim, then an rppd into the buffer's input pair
 
 namespace eval filter {}
 
@@ -38,14 +37,18 @@ proc filter::design {spec sizes kit} {
     set series [expr {$ratio * $load_drawn}]
     set series_length [size::resistor_length $kit $series $width $grid]
     set series_drawn [size::resistor_ohms $kit $width $series_length]
-    set second [size::cmim_split $cmim [expr {$tau / $series_drawn}] $grid $largest]
+    # The buffer's input pair is part of the second section's capacitance,
+    # and a cmim makes up the rest if any is left
+    set input [size::positive $spec {filter buffer_input_f}]
+    set rest [expr {$tau / $series_drawn - $input}]
+    set second [expr {$rest > 0 ? [size::cmim_split $cmim $rest $grid $largest] : [list 0 0]}]
 
     # The second section loads the first, so the two poles split. They are
     # the roots of s^2 t1 t2 + s (t1 + t2 + R_L C2) + 1.
     lassign $first count1 side1
     lassign $second count2 side2
     set c1 [expr {$count1 * [size::cmim_farads $cmim $side1]}]
-    set c2 [expr {$count2 * [size::cmim_farads $cmim $side2]}]
+    set c2 [expr {$input + ($count2 ? $count2 * [size::cmim_farads $cmim $side2] : 0.0)}]
     lassign [filter::poles $load_drawn $c1 $series_drawn $c2] low_hz high_hz
 
     # The rsil's temperature coefficient nearly cancels the quad's 1/VT, so
@@ -63,11 +66,11 @@ proc filter::design {spec sizes kit} {
             tc1 "[format %.0f [expr {$tc1 * 1e6}]] ppm/K" w "$load_width um"] \
         [list rsil "w = $load_width um, l = $load_length um, [format %.1f $load_drawn] ohm" \
             drop [join $drops ", "]]]
-    lappend steps [list 5 "Filter sections" "C1 = 1 / (2 pi f_f R_L), R2 = n R_L, C2 = 1 / (2 pi f_f R2)" \
-        [list f_f "[format %g [expr {$pole / 1e6}]] MHz" R_L "[format %.1f $load_drawn] ohm" n $ratio] \
+    lappend steps [list 5 "Filter sections" "C1 = 1 / (2 pi f_f R_L), R2 = n R_L, C2 = max(1 / (2 pi f_f R2), C_in)" \
+        [list f_f "[format %g [expr {$pole / 1e6}]] MHz" R_L "[format %.1f $load_drawn] ohm" n $ratio C_in "[format %.1f [expr {$input * 1e12}]] pF"] \
         [list C1 "$count1 x cap_cmim $side1 um, [format %.0f [expr {$c1 * 1e15}]] fF" \
             R2 "w = $width um, l = $series_length um, [format %.0f $series_drawn] ohm" \
-            C2 "$count2 x cap_cmim $side2 um, [format %.0f [expr {$c2 * 1e15}]] fF"]]
+            C2 "$count2 x cap_cmim $side2 um and C_in, [format %.0f [expr {$c2 * 1e15}]] fF"]]
     lappend steps [list 5 "Filter poles" "s^2 R_L C1 R2 C2 + s (R_L C1 + R2 C2 + R_L C2) + 1 = 0" \
         [list "loading" "R_L C2 = [format %.3f [expr {$load_drawn * $c2 * 1e9}]] ns"] \
         [list f_1 "[format %.0f [expr {$low_hz / 1e6}]] MHz" f_2 "[format %.0f [expr {$high_hz / 1e6}]] MHz" \

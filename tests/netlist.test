@@ -230,8 +230,7 @@ test subckt-names-none {} {
     string map [list $cases/ ""] $message
 } {netlist no_subckt.spice: no subcircuit}
 
-# The committed buffer holds far more than 80 fingers, so this fails until
-# its redraw.
+# the buffer's limit from the plan's sizing rule 10
 test buffer-fingers {} {
     set count [netlist::mos_fingers [netlist::read_subckt [file join $root netlist buffer.spice] buffer]]
     expr {$count <= 80 ? "at most 80" : "$count fingers"}

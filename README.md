@@ -83,7 +83,7 @@ The coupling network (coupling) takes each splitter copy into its mixer port thr
 | vquad, vlower | quad and lower-pair base lines |
 | vss | guard ring |
 
-The output buffer (buffer) takes the filtered mixer output, a few millivolts on a common mode of VDD - 0.25 V, to the ADC's range. It inverts, because the mixer's DC output falls as the signal grows, so a larger signal gives a larger reading. Stage 1 is a degenerated NMOS pair whose loads also take the trim current. Stage 2 has weak-inversion PMOS diodes as loads and an rppd tail, so its gain goes as V_T over the tail's drop and rises with temperature against the quad's 1 / V_T. Stage 3 is a plain NMOS pair. Stage 4 is a linear transconductor: two flipped voltage followers hold stage 3's outputs across one rppd, and NMOS mirrors copy that current into rppd loads, so its gain is a resistor ratio. Each side ends in a flipped voltage follower with a level shift, which drives the output pole (127 kohm of rppd and a 0.25 pF cap_cmim, with the ADC's 1 pF about 1 MHz). The stage currents come from a 200 uA unit of the bias generator (port tail_buf), whose I R rises nearly as T, so the weak-inversion stages keep their gain over temperature.
+The output buffer (buffer) takes the filtered mixer output, a few millivolts on a common mode of VDD - 0.25 V, to the ADC's range. It inverts, because the mixer's DC output falls as the signal grows, so a larger signal gives a larger reading. Stage 1 is a degenerated NMOS pair (1200 um by 2 um a side) whose loads also take the trim current, and stage 2 a smaller degenerated pair. Stage 4 is a linear transconductor: two flipped voltage followers hold stage 2's outputs across R_x, and cascoded NMOS mirrors copy that current into the loads, so its gain is 2 R_4 / R_x. Every resistor that carries the signal's DC current (loads, degenerations, R_x) is rsil, whose flicker noise stays near its thermal floor and whose ratios hold over temperature, so no stage tracks temperature. Each side ends in a flipped voltage follower with a level shift, which drives the output pole (127 kohm of rppd and a 0.25 pF cap_cmim, with the ADC's 1 pF about 1 MHz). Stages 1 and 2 take their currents from a 200 uA unit of the bias generator (port tail_buf). The stage-4 and level-shift currents come from a PMOS diode and an rppd across the supply, so they grow with VDD, because the stage-2 and stage-4 loads hang from it and the followers need more room at 3.63 V. The level shifts are bypassed with a cap_cmim, so they add no pole inside the followers' loops.
 
 | Port | Description |
 |---|---|
@@ -95,13 +95,15 @@ The output buffer (buffer) takes the filtered mixer output, a few millivolts on 
 | outp, outn | outputs to the ADC |
 | trim0 to trim7 | TRIM<7:0>, 3.3 V CMOS |
 
-The offset trim DAC sinks a current from one load of stage 1. TRIM<7> chooses the side (high lowers the reading) and TRIM<6:0> the number of unit currents: TRIM<3:0> switch binary groups of 1, 2, 4 and 8 units, and TRIM<6:4> switch seven segments of 16 units each through NMOS switch networks, so that the upper bits count as a thermometer. Every unit is the same sg13_hv_nmos (1 um by 10 um), mirrored from a reference of (VDD - V_SG - V_GS) / R. A unit moves the reading by 83, 88 and 79 mV at typical, slow_hot and fast_cold on the schematic.
+The offset trim DAC sinks a current from one load of stage 1. TRIM<7> chooses the side (high lowers the reading) and TRIM<6:0> the number of unit currents: TRIM<4:0> switch binary groups of 1, 2, 4, 8 and 16 units, and TRIM<6:5> switch three segments of 32 units through NMOS switch networks, so that the upper bits count as a thermometer. Each group and segment is one sg13_hv_nmos of l = 40 um, mirrored from a reference of (VDD - V_SG - V_GS) / R. A device loses about 0.285 um of width at its edges in the kit's model, so a group of n units is drawn n (4 - 0.285) + 0.285 um wide, and without that a segment ran 7.5 % strong and its carry step was 1.34 times the mean.
 
-The buffer's gain sets two margins at once. The span at 2 A2 must stay at least 0.3 V, and the zero reading, which the trim search leaves within about half a unit step of -0.45 V, must stay inside -0.45 +- 0.05 V, which also keeps max_output_v under 0.5 V. A higher gain widens the span and the step together. With the rsil loads R_x of stage 4 went from 1665 to 1790 ohm, which makes the two margins about equal over the 40 mismatch samples after extraction: the smallest span is 0.340 V, 1.13 times the row, and the largest zero error 43 mV, 1.16 times inside the window (signoff sim of the chain bench, 2026-12-23). A first setting of 1910 ohm, which balanced the margins at the schematic's corners, left the smallest sampled span at 0.317 V.
+The buffer's gain sets two margins at once. The span at 2 A2 must stay at least 0.3 V, and the zero reading, which the trim search leaves within about half a unit step of -0.45 V, must stay inside -0.45 +- 0.05 V, which also keeps max_output_v under 0.5 V. A higher gain widens the span and the step together. The redrawn buffer's gain is 146, 165 and 115 at typical, slow_hot and fast_cold (buffer bench), and on the chain bench after extraction it reads spans of 0.386, 0.400 and 0.348 V, and 0.352 V at least and zero readings from -0.481 to -0.413 V in the 22 mismatch samples that a sign-off run of 2026-12-23 read before it was stopped.
 
-The trim search (benches/trim_search.inc) is an ngspice control script that a bench includes before its own .control block. It finds the code by successive approximation on operating points at zero amplitude, setting the trim sources with alter, so the run keeps its mismatch sample. The sign comes first, then the seven magnitude bits, and a last comparison with the next code up keeps whichever reading is nearer -0.45 V. It prints trim_code and zero_v, and prints zero_v as failed when the search ends at the end of the range. Its tests run it on an ideal buffer with offsets just inside and outside the range on both signs and on a code boundary.
+The trim search (benches/trim_search.inc) is an ngspice control script that a bench includes before its own .control block. It finds the code by successive approximation on operating points at zero amplitude, setting the trim sources with alter, so the run keeps its mismatch sample. The sign comes first, then the seven magnitude bits, and a last comparison with the next code up keeps whichever reading is nearer -0.45 V. It prints trim_code and zero_v, and prints zero_v as failed when the search ends at the end of the range. Its operating points run on the sparse solver, straight into gmin stepping (noopiter), and it leaves KLU set for the bench's transients, which run about four times as fast on it. KLU alone failed or misplaced the operating point of some extracted mismatch samples, and a gmin of 1e-10 S rather than 1e-12 brought all 40 samples and the three corners of the chain bench through (signoff sim of 2026-12-24: 43 runs, 3109 CPU s in all, every chain row met). Its tests run it on an ideal buffer with offsets just inside and outside the range on both signs and on a code boundary.
 
-benches/chain.sp wires the bias generator, the splitter, the mixer core, the filter and the buffer as the detector will, with the input termination and the coupling network supplied by the bench and the ADC's 1 pF on the outputs. After the trim search it holds zero amplitude for 20 ns and then 2 A2 for 60 ns at 4 GHz. It runs on the sparse solver, because KLU failed the operating point of some extracted mismatch samples once the mixer loads were rsil (benches/chain.inc gives the runs). It prints zero_v, span_v (the 2 A2 reading less the zero reading, both read at drvp and drvn), max_output_v (the largest differential reading at the drivers and the outputs over the run) and vce_max_v. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V, the largest reading to 0.5 V and the collector-emitter voltage to 1.5 V, at the three corners after extraction and in 40 mismatch samples at typical. `make mc` runs the same bench on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a row (`fog-gauge mc`) to char/chain_mc.md, which doc/sizing.md takes in. Its run of 2026-12-22, on the first buffer with rppd loads and the four-step bench of the time, found an offset sigma of 18.2 mV at the buffer input, signed trim steps with a sigma of 33.3, so the range covers 3.8 sigma rather than the 4.5 of rule 8, and one sample whose operating point did not converge (both open in signoff/pending).
+benches/buffer.sp and benches/trim.sp run the buffer alone as xdut, with a 200 uA sink on tail_buf, its inputs fed through the filter from two sinks of half the mixer tail each, which put the mixer loads near VDD - 0.25 V, and the ADC's 1 pF on the outputs (benches/buffer.inc). A differential current between the two loads drives the input. The buffer bench sweeps it at trim code 0 and fits a least-squares line to v(drvp) - v(drvn) against v(inp) - v(inn) over the points within +-0.5 V. It prints buffer_gain, the slope, which is negative because the buffer inverts, and buffer_linearity_pct, the largest residual as a share of the line's span over those points, and it prints both as failed when the output does not reach +0.5 and -0.5 V. The output clips long before the ends of the trim range, so the trim bench reads four windows of 16 codes, around the segment carries at +32, +64 and +96 and around -64, each with the input offset that puts its centre at -0.45 V. It prints the largest step between adjacent codes and the code above it, whether every step rises, the mean step and 254 mean steps as the full scale. Rows hold the linearity to 0.1 %, the largest step to 0.1 V (the width of the zero window) and the steps to rising, at every corner. Both benches do their arithmetic in the control script, and tests run them on an ideal filter and buffer against hand calculations. On the schematic the linearity reads 0.020, 0.019 and 0.033 % at typical, slow_hot and fast_cold, and the largest trim step 0.080, 0.087 and 0.069 V against mean steps of 0.076, 0.085 and 0.064 V.
+
+benches/chain.sp wires the bias generator, the splitter, the mixer core, the filter and the buffer as the detector will, with the input termination and the coupling network supplied by the bench and the ADC's 1 pF on the outputs. After the trim search it holds zero amplitude for 20 ns and then 2 A2 for 60 ns at 4 GHz. It prints zero_v, span_v (the 2 A2 reading less the zero reading, both read at drvp and drvn), max_output_v (the largest differential reading at the drivers and the outputs over the run) and vce_max_v. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V, the largest reading to 0.5 V and the collector-emitter voltage to 1.5 V, at the three corners after extraction and in 40 mismatch samples at typical. `make mc` runs the same bench on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a row (`fog-gauge mc`) to char/chain_mc.md, which doc/sizing.md takes in. Its run of 2026-12-22, on the first buffer with rppd loads and the four-step bench of the time, found an offset sigma of 18.2 mV at the buffer input, signed trim steps with a sigma of 33.3, so the range covers 3.8 sigma rather than the 4.5 of rule 8, and one sample whose operating point did not converge (both open in signoff/pending).
 
 benches/noise.sp runs the same chain after the trim search. It runs .noise across the ADC inputs at the operating point with no signal, from 10 Hz to 10 GHz, and then a transient at 0.5 A1, 0.5 A2, A1 and A2 for the signal levels. Its post step (benches/noise.tcl, with lib/noise.tcl) turns the density into the noise of one reading and of a difference of two, as the test takes them: each reading is the mean of 1000 samples at 10 MS/s, the readings start 102 us apart, and every band above 5 MHz aliases into the samples. It works on the autocorrelation of the noise, so aliasing and flicker noise need no special case. With the signal levels it prints gain_sigma_pct, the 1 sigma error of the recovered gain at a true gain of 0.5, and phase_sigma_deg, that of the phase at the 45 degree step between paths of gain 1.0 and 0.8. Rows hold them to 0.5 % and 0.375 degree, a quarter of the recovery rows. Both are missed by far (see Noise below).
 
@@ -117,7 +119,7 @@ The detector (detector) holds every block above in one layout, wired as netlist/
 
 Its testbenches instantiate it as xdut, feed it from {vdd}, drive it from a 100 ohm source through 100 pF coupling caps and load each output with the ADC's 1 pF (benches/detector.inc). benches/dc.sp prints the supply current, the output common mode and the mixer outputs' common mode and drop at the operating point, then lowers EN and prints the power-down current 10 us later. benches/match.sp prints s11_db, the worst differential reflection to 100 ohm from 2 to 6 GHz. benches/flat.sp runs the trim search and then one transient at each of 2, 3, 4, 5 and 6 GHz, zero and 20 mV, with a 40 mV segment at 4 GHz. It prints the offset-corrected reading at each frequency and the largest 100 ns average of the supply current, and its post step (benches/flatness.tcl) gives flatness_db as 20 log10 of the largest over the smallest reading. benches/law.sp steps eight amplitudes from 2.5 to 48 mV at 4 GHz after the trim search, and its post step (benches/law.tcl) fits the exponent n over 5 to 40 mV and gives the deviation at 40 mV from n = 2, with the scale of k A^2 fitted through the origin to the readings at 2.5 and 5 mV. The bench also prints the core's conversion (the mixer outputs at 2.5, 5 and 40 mV less the zero reading, as conversion_2500uv_mv, conversion_5mv_mv and conversion_40mv_mv), so the law of the core can be told apart from that of the buffer. benches/startup.sp ramps VDD from zero in 1 us and in 100 us, then lowers and raises EN. Every one of them prints vce_max_v.
 
-After extraction (signoff runs of 2026-12-23, with the rsil mixer loads) the detector draws at most 5.15 mA without input and 5.16 mA with 40 mV, matches 100 ohm to -22.4 dB, is flat to 0.63 dB from 2 to 6 GHz, draws 0.11 uA with EN low, and keeps every HBT at or under 1.41 V in the dc, match, flat and law benches. The mixer outputs sit at 3.058, 2.573 and 3.465 V at typical, slow_hot and fast_cold (drops of 0.242, 0.397 and 0.165 V). The core's conversion at 40 mV is 2.48, 2.42 and 2.54 mV, against 2.49, 1.84 and 3.32 mV with the rppd loads (the same law bench on the earlier design). The fitted exponent is 1.997, 1.995 and 2.021. Two of the detector's rows are open in signoff/pending. Against n = 2 with the scale from the 2.5 and 5 mV readings, the law deviates by -0.75, -1.01 and +4.32 % at typical, slow_hot and fast_cold (CI run of the rsil loads, read again with the present post step), so it misses at slow_hot by a hair and at fast_cold by far. The conversion figures show that the buffer expands at fast_cold while the core compresses, and the expansion grows with the buffer's swing, since the same detector read 1.54 % against a fitted square law with R_x at 1910 ohm, against 2.32 % at 1790 ohm. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. Every start-up run now reaches its end, the slow_hot run with the 100 us ramp included (5.00 mA). The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
+After extraction (signoff runs of 2026-12-23, with the rsil mixer loads and the three-stage buffer) the detector drew at most 5.15 mA without input and 5.16 mA with 40 mV, matched 100 ohm to -22.4 dB, was flat to 0.63 dB from 2 to 6 GHz, drew 0.11 uA with EN low, and kept every HBT at or under 1.41 V in the dc, match, flat and law benches. With the redrawn buffer the dc bench after extraction reads 5.23, 5.41 and 5.68 mA at typical, slow_hot and fast_cold (the buffer takes about 0.5 mA more). The mixer outputs sit at 3.058, 2.573 and 3.465 V at typical, slow_hot and fast_cold (drops of 0.242, 0.397 and 0.165 V). The three-stage buffer expanded by about 5 % at its swing at fast_cold, so the law deviated from n = 2 (scale from the 2.5 and 5 mV readings) by -0.75, -1.01 and +4.32 % at typical, slow_hot and fast_cold. The redrawn buffer is linear to 0.02 to 0.03 % of its range, and on the schematic (fog-gauge sim law of 2026-12-23) the detector deviates by -0.45, +0.09 and -0.65 %, while the core alone deviates by -0.66, -0.42 and -0.92 % on the conversion figures, so the core now sets the law and the buffer adds +0.15 to +0.5 %. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. Every start-up run reaches its end, the slow_hot run with the 100 us ramp included. The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
 
 Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
 
@@ -160,9 +162,9 @@ The readings are limited by flicker noise, not by the white noise that the plan 
 
 The mixer loads then became rsil and A1 became 5 mV, a quarter of A2. The method needs two different amplitudes but not their ratio, so this makes every difference of two readings 1.25 times larger, and the rsil loads keep the conversion from falling at 125 C. After extraction (signoff sim of 2026-12-23) the gain sigma is 1.41 % at slow_hot, 1.02 % at typical and 0.80 % at fast_cold, and the phase sigma 0.91, 0.66 and 0.51 degree.
 
-`make noise-split` also writes each device's share of the difference noise at typical and at slow_hot to char/noise_shares.csv (`fog-gauge shares`), and doc/sizing.md lists the ten largest at slow_hot. A device there is a set of repeated instances of one model, size and nodes, as `fog-gauge devices` groups them, and a kit model's inner elements (an HBT's substrate and thermal resistors) count with it. A part that ngspice also prints under its own name, such as a MOS device's flicker noise, is counted once, in its device's total. On the schematic at slow_hot (make noise-split of 2026-12-23) the buffer makes 70.4 % of the variance, led by the stage-1 input pair (21.9 % each side), the quad's four devices make 24.0 % and the filter 5.2 %.
+`make noise-split` also writes each device's share of the difference noise at typical and at slow_hot to char/noise_shares.csv (`fog-gauge shares`), and doc/sizing.md lists the ten largest at slow_hot. A device there is a set of repeated instances of one model, size and nodes, as `fog-gauge devices` groups them, and a kit model's inner elements (an HBT's substrate and thermal resistors) count with it. A part that ngspice also prints under its own name, such as a MOS device's flicker noise, is counted once, in its device's total. On the schematic at slow_hot (make noise-split of 2026-12-23, redrawn buffer) the quad's four devices make 48.7 % of the variance, the buffer 45.3 % (the input pair 12.3 % a side, stage 2 5.4 % a side) and the mixer loads 4.5 %. With the three-stage buffer the buffer made 70.4 %. The buffer's share stays above the 25 % that the redraw aimed at, because its input pair's capacitance loads the mixer load and the pair cannot grow without slowing every step (signoff/pending gives the numbers).
 
-The mixer tail is sized from these rows in doc/sizing.md. The quad's shot noise falls against the signal as the square root of the tail, but even a noiseless buffer and filter would leave 0.80 % of gain at slow_hot at 1.3 mA, the largest tail that rule 2 and the LO input row allow (at 1.4 mA the quad needs four instances a side, which fall under the fT floor and put the LO input over 40 fF). With the rppd loads of the time, a 1.3 mA and a 2.0 mA tail read no lower noise on the schematic, because the filter's rppd flicker did not fall with the tail, so the tail stays at 1.2 mA. The next steps of the plan are the buffer's input devices at four to eight times their area, then x_quad and F chosen anew for more signal at the same shot noise. Both rows stay open in signoff/pending with the figures those steps are expected to bring.
+The mixer tail is sized from these rows in doc/sizing.md. The quad's shot noise falls against the signal as the square root of the tail, but even a noiseless buffer and filter would leave about 0.67 % of gain at slow_hot at 1.3 mA, the largest tail that rule 2 and the LO input row allow (at 1.4 mA the quad needs four instances a side, which fall under the fT floor and put the LO input over 40 fF). The tail therefore stays at 1.2 mA. On the schematic the redrawn buffer leaves 0.63, 0.97 and 0.45 % of gain and 0.407, 0.630 and 0.296 degree of phase at typical, slow_hot and fast_cold (make noise-split of 2026-12-23), against 0.98, 1.39 and 0.76 % and 0.638, 0.909 and 0.486 degree with the three-stage buffer. The next step of the plan is x_quad and F chosen anew for more signal at the same shot noise, and both rows stay open in signoff/pending.
 
 ## Studies
 
@@ -188,7 +190,7 @@ The bias generator stacks three MOS rows and a resistor row, each between two ro
 
 The filter is mirror-symmetric about its centre line. Its two rsil loads and two rppd series resistors sit in one p+ ring, each load standing on its series resistor with the two load heads meeting on a vdd bar across the centre, and each side's caps form a column beyond a routing channel.
 
-The buffer stacks a PMOS row, four NMOS rows for the signal path, a resistor row, the output and compensation caps, the trim switches and the trim array. The p and n halves of the signal path are mirror images about the centre line, and the devices that both sides share (bias, tails, the stage 2 tail, R_x and the trim reference) sit on it. The 127 trim units form one array of eight rows of 16 with each group spread through it and a dummy at both ends of every row. The script finds the p and n twins by name and places what the netlist holds, so a change of sizing needs a rebuild but no edit.
+The buffer stacks its MOS devices in rows, tallest fingers first, with the rsil and the rppd resistors in rows of their own and the caps below. The p and n halves of the signal path are mirror images about the centre line, and the devices that both sides share (bias, tails, R_x and the trim reference) sit on it. The trim DAC is one row, the reference diode on the centre line and the groups and segments out from it, widest nearest. The script finds the p and n twins from the nets and places what the netlist holds, so a change of sizing needs a rebuild but no edit. The input pair's 400 um fingers make the cell tall, 386 um by 1172 um.
 
 The detector's top cell reads the other cells from their GDS and stacks the RF path in one column on the centre line. The termination sits at the top edge, where rfinp and rfinn come in, and below it follow the splitter, the coupling network, the mixer core, the filter and the buffer, whose outputs leave at the bottom edge. The termination is turned over and the splitter flipped, so every cell has its p side left of the line and the n side is wired as the mirror image of the p side. The bias generator stands right of the column. Its lines drop to metal4 lanes in the channel between and cross the gaps between cells on metal3 or metal5. The vdd and vss trunks are 6 um TopMetal2 over the bias spines, with wide straps into the buffer.
 

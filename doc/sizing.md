@@ -26,11 +26,11 @@ The mixer core, the active splitter and the bias generator are sized by the rule
 | 7 | Lower line | V = f VDD, R1 = R_th / f, R2 = R_th / (1 - f) | f = 0.45, R_th = 10000 ohm | R1 = 22222 ohm, R2 = 18182 ohm |
 | 7 | Line capacitors | tau = R_th C, lower line slower than quad line | C_vcm = 2 pF, C_quad = 0.2 pF, C_lower = 1 pF | cap_cmim = vcm 2 x 25.77 um, quad 1 x 11.49 um, lower 1 x 25.77 um |
 | 5 | Mixer loads | l = (R_L - 2 r_head / w) (w + dw) / R_sh, drop = R_L (1 + tc1 (T - 27 C)) I_tail / 2 | R_L = 416.7 ohm, R_sh (rsil, res_typ) = 7 ohm, r_head = 4.5 ohm um, dw = 0.01 um, tc1 = 3100 ppm/K, w = 2.0 um | rsil = w = 2.0 um, l = 118.35 um, 416.7 ohm, drop = 198 mV at -40 C, 250 mV at 27 C, 326 mV at 125 C |
-| 5 | Filter sections | C1 = 1 / (2 pi f_f R_L), R2 = n R_L, C2 = 1 / (2 pi f_f R2) | f_f = 200 MHz, R_L = 416.7 ohm, n = 2.0 | C1 = 2 x cap_cmim 25.18 um, 1910 fF, R2 = w = 2.0 um, l = 6.16 um, 833 ohm, C2 = 1 x cap_cmim 25.18 um, 955 fF |
-| 5 | Filter poles | s^2 R_L C1 R2 C2 + s (R_L C1 + R2 C2 + R_L C2) + 1 = 0 | loading = R_L C2 = 0.398 ns | f_1 = 100 MHz, f_2 = 400 MHz, ripple at 4 GHz = 52.0 dB down |
+| 5 | Filter sections | C1 = 1 / (2 pi f_f R_L), R2 = n R_L, C2 = max(1 / (2 pi f_f R2), C_in) | f_f = 200 MHz, R_L = 416.7 ohm, n = 0.5, C_in = 5.0 pF | C1 = 2 x cap_cmim 25.18 um, 1910 fF, R2 = w = 2.0 um, l = 1.34 um, 209 ohm, C2 = 0 x cap_cmim 0 um and C_in, 5000 fF |
+| 5 | Filter poles | s^2 R_L C1 R2 C2 + s (R_L C1 + R2 C2 + R_L C2) + 1 = 0 | loading = R_L C2 = 2.083 ns | f_1 = 43 MHz, f_2 = 709 MHz, ripple at 4 GHz = 54.4 dB down |
 | 5 | Output pole | R_o = 1 / (2 pi f_o (C_o + C_adc)) | f_o = 1 MHz, C_o = cap_cmim 12.86 um, 0.25 pF, C_adc = 1 pF | R_o = 25 x (w = 2.0 um, l = 39.02 um), 127.3 kohm, 1 % settling = 0.73 us |
-| 5 | Buffer stages | A1 = R_1 / (R_s1 + 1/g_m1), A2 = n V_T / (I_d2 R_s2), A3 = g_m3 R_3, A4 = R_4 / R_x | degeneration = 0.5 kohm, load = 10 kohm, stage2_degeneration = 1.25 kohm, stage3_load = 16.8 kohm, stage4_load = 8.5 kohm, transconductor = 1.79 kohm | A4 = 4.7, stage 2 = weak-inversion PMOS diode loads, so A2 rises with T against the quad's 1 / V_T |
-| 8 | Trim unit | I_u = (VDD - V_SG - V_GS) / R_b x (W/L)_u / (W/L)_d | R_b = 44.0 kohm, (W/L)_u / (W/L)_d = 0.0125 | DAC = TRIM<3:0> binary (1, 2, 4, 8 units), TRIM<6:4> as seven segments of 16 units, TRIM<7> the sign, units = 127 |
+| 5 | Buffer stages | A1 = R_1 / (R_s1 + n V_T / (I_t1 / 2)), A2 = R_2 / (R_s2 + n V_T / (I_t2 / 2)), A4 = 2 R_4 / R_x | I_t1 = 600 uA, I_t2 = 300 uA, n = 1.35, R_1 = 1.12 kohm, R_s1 = 200 ohm, R_2 = 4.7 kohm, R_s2 = 250 ohm, R_4 = 8.5 kohm, R_x = 1000 ohm | A1 = 3.54, A2 = 9.74, A4 = 17.00, A1 A2 A4 = 586, drops at 27 C = 0.34 V, 0.71 V |
+| 8 | Trim unit | I_u = (VDD - V_SG - V_GS) / R_b x (W/L)_u / (W/L)_d | R_b = 72.0 kohm, (W/L)_u / (W/L)_d = 0.07143 | DAC = TRIM<4:0> binary (1 to 16 units, each one device), TRIM<6:5> as three segments of 32 units, TRIM<7> the sign, units = 127 |
 | 6 | Input termination | R_T = 50 ohm a side, C_CM = 1 / (2 pi f_low X_CM) | R_T = 50 ohm, w = 10.0 um, f_low = 2 GHz | rppd = w = 10.0 um, l = 1.65 um, 49.9 ohm, C_CM = 3 x cap_cmim 29.76 um, 4.00 pF, X_CM = 19.9 ohm at 2 GHz |
 | - | Coupling network | C_C = C_in (1 - L) / L, R_B = 1 / (2 pi k f_low C_C) | C_in = 40 fF, L = 0.08, k = 0.02 | C_C = 1 x cap_cmim 17.46 um, 460 fF, R_B = 1 x rppd w = 1.0 um, l = 33.19 um, 8648 ohm, high-pass corner = 40.0 MHz |
 
@@ -52,37 +52,37 @@ The noise bench (benches/noise.sp) turns the output noise at the ADC inputs into
 
 and each sigma is aimed at 0.8 of its row (0.5 % of gain, 0.375 degree of phase) at slow_hot. The largest tail that the other rules allow is 1.3 mA.
 
-- Gain sigma at slow_hot: 0.681 % from the mixer core and 1.21 % from the rest, against an aim of 0.4 %.
-- Phase sigma at slow_hot: 0.445 degree from the mixer core and 0.792 degree from the rest, against an aim of 0.3 degree.
+- Gain sigma at slow_hot: 0.674 % from the mixer core and 0.692 % from the rest, against an aim of 0.4 %.
+- Phase sigma at slow_hot: 0.439 degree from the mixer core and 0.451 degree from the rest, against an aim of 0.3 degree.
 
 The rest alone misses the aim, so no mixer tail meets the rows, and the table entry (1.2 mA) stands.
 
-At the largest tail the mixer core alone leaves 0.655 % of gain and 0.428 degree of phase at slow_hot, against rows of 0.5 % and 0.375 degree.
+At the largest tail the mixer core alone leaves 0.648 % of gain and 0.422 degree of phase at slow_hot, against rows of 0.5 % and 0.375 degree.
 
 | Corner | M(0.5 A2) - M(0.5 A1) | M(A2) - M(A1) | Mixer core | Rest | Gain sigma | Phase sigma | Gain sigma at 1.3 mA | Phase sigma at 1.3 mA |
 |---|---|---|---|---|---|---|---|---|
-| typical | 24.07 mV | 96.12 mV | 167.5 uV | 426.2 uV | 0.981 % | 0.638 deg | 0.975 % | 0.635 deg |
-| slow_hot | 24.92 mV | 99.13 mV | 329.2 uV | 586.1 uV | 1.391 % | 0.909 deg | 1.378 % | 0.900 deg |
-| fast_cold | 21.84 mV | 88.94 mV | 89.2 uV | 310.2 uV | 0.761 % | 0.486 deg | 0.758 % | 0.485 deg |
+| typical | 23.61 mV | 94.33 mV | 163.8 uV | 235.4 uV | 0.626 % | 0.407 deg | 0.618 % | 0.402 deg |
+| slow_hot | 24.58 mV | 98.04 mV | 321.4 uV | 330.0 uV | 0.966 % | 0.630 deg | 0.948 % | 0.618 deg |
+| fast_cold | 21.47 mV | 85.74 mV | 88.4 uV | 167.2 uV | 0.454 % | 0.296 deg | 0.450 % | 0.293 deg |
 
 The differences are read at the drivers, and the noise parts are 1 sigma of a difference of two readings at the ADC inputs. The last two columns scale the mixer core's part to the largest tail.
 
 ## Noise shares at slow_hot
 
-make noise-split also writes every device's share of the difference noise at typical and at slow_hot to char/noise_shares.csv, largest first. A device is a set of repeated instances of one model, size and nodes, named by its first instance, and a kit model's inner elements count with it. The 10 largest at slow_hot, of 672.3 uV in all, are:
+make noise-split also writes every device's share of the difference noise at typical and at slow_hot to char/noise_shares.csv, largest first. A device is a set of repeated instances of one model, size and nodes, named by its first instance, and a kit model's inner elements count with it. The 10 largest at slow_hot, of 460.7 uV in all, are:
 
 | Device | Instances | Model | Size | Difference noise | Share |
 |---|---|---|---|---|---|
-| xbuffer.xm1p | 1 | sg13_hv_nmos | w=320u l=2u ng=16 | 314.9 uV | 21.9 % |
-| xbuffer.xm1n | 1 | sg13_hv_nmos | w=320u l=2u ng=16 | 314.8 uV | 21.9 % |
-| xmixer.xq1_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 164.6 uV | 6.0 % |
-| xmixer.xq2_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 164.6 uV | 6.0 % |
-| xmixer.xq3_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 164.6 uV | 6.0 % |
-| xmixer.xq4_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 164.6 uV | 6.0 % |
-| xbuffer.xm2p | 1 | sg13_hv_nmos | w=160u l=0.5u ng=16 | 142.7 uV | 4.5 % |
-| xbuffer.xm2n | 1 | sg13_hv_nmos | w=160u l=0.5u ng=16 | 142.3 uV | 4.5 % |
-| xbuffer.xm3n | 1 | sg13_hv_nmos | w=448u l=2.8u ng=16 | 109.3 uV | 2.6 % |
-| xbuffer.xm3p | 1 | sg13_hv_nmos | w=448u l=2.8u ng=16 | 109.3 uV | 2.6 % |
+| xbuffer.xm1n | 1 | sg13_hv_nmos | w=1200u l=2u ng=3 | 161.8 uV | 12.3 % |
+| xbuffer.xm1p | 1 | sg13_hv_nmos | w=1200u l=2u ng=3 | 161.8 uV | 12.3 % |
+| xmixer.xq1_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 160.7 uV | 12.2 % |
+| xmixer.xq2_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 160.7 uV | 12.2 % |
+| xmixer.xq3_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 160.7 uV | 12.2 % |
+| xmixer.xq4_1 | 2 | npn13g2 | le=0.9u nx=1 we=0.07u | 160.7 uV | 12.2 % |
+| xbuffer.xm2n | 1 | sg13_hv_nmos | w=400u l=2u ng=1 | 107.1 uV | 5.4 % |
+| xbuffer.xm2p | 1 | sg13_hv_nmos | w=400u l=2u ng=1 | 107.0 uV | 5.4 % |
+| xfilter.xrl_n | 1 | rsil | w=2u l=118.35u | 69.3 uV | 2.3 % |
+| xfilter.xrl_p | 1 | rsil | w=2u l=118.35u | 69.3 uV | 2.3 % |
 
 ## Trim range over mismatch samples
 
