@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := mixer_core splitter bias filter buffer termination coupling detector
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist sizes layout signoff test wire-study mc noise-split clean
+.PHONY: all netlist sizes layout signoff test packages wire-study mc noise-split budget settling clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -45,11 +45,30 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/build.tcl layout/rppd_ext
 build/gds/detector.gds: $(filter-out build/gds/detector.gds,$(GDS)) layout/ports.py
 build/gds/detector.gds: export PYTHON_EXE := $(PYTHON_EXE)
 
-signoff: netlist layout
+# Debian packages that make test and make use, installed where missing.
+# The EDA tools and the kit come with the machine.
+PACKAGES := tcl tcllib patch git
+packages:
+	@missing=""; \
+	for package in $(PACKAGES); do \
+	    dpkg -s $$package > /dev/null 2>&1 || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    command -v apt-get > /dev/null || { echo "make: no apt-get to install$$missing" >&2; exit 1; }; \
+	    sudo=""; [ "$$(id -u)" -ne 0 ] && sudo=sudo; \
+	    $$sudo apt-get update -q && \
+	    $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
+	fi
+
+signoff: packages netlist layout
 	signoff run signoff/detector.toml
 
-test:
+test: packages
 	tclsh tests/all.tcl
+
+# CPU time of every bench run of the last sign-off run
+budget:
+	bin/fog-gauge budget build/signoff/detector
 
 wire-study:
 	tclsh benches/wire_resistance.tcl
@@ -75,6 +94,14 @@ noise-split: netlist
 	bin/fog-gauge noise build/noise > char/noise_split.csv
 	bin/fog-gauge shares build/noise > char/noise_shares.csv
 	bin/fog-gauge size
+
+# The settling study on the extracted detector: a long step at the three
+# corners, and the same at half the time step at typical. The summary is
+# committed and doc/settling.md takes it in.
+settling: netlist layout
+	signoff sim benches/settling.toml settling --out build/settling
+	signoff sim benches/settling.toml settling_fine --corner typical --out build/settling_fine
+	bin/fog-gauge settling build/settling build/settling_fine > char/settling.md
 
 clean:
 	rm -rf build

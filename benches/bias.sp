@@ -1,7 +1,6 @@
 bias generator: tail currents, bias lines and power-down at the operating point
 
-* The tails are held near the voltages that the splitter and mixer core
-* give them, and the lines carry no load. EN is high, then low.
+* tails held at the HBT blocks' voltages, lines unloaded
 .param vdd_en={vdd}
 
 vsup vdd 0 {vdd}
@@ -40,6 +39,7 @@ alter ven dc=0
 op
 let down = -1e6 * (i(vsup) + i(ven))
 echo "power_down_ua = $&down"
+rusage all
 .endc
 
 .end

@@ -1,11 +1,6 @@
 buffer: DC gain and linearity of the output buffer alone, trim code 0
 
-* The differential current of the mixer loads sweeps the buffer's input
-* across its whole output range. A least-squares line through the points
-* with |v(drvp) - v(drvn)| <= 0.5 V gives the gain at the buffer's pins, and
-* the largest residual from it, over the line's span across those points,
-* the linearity. A sweep whose output does not reach both +0.5 and -0.5 V
-* prints both figures as failed.
+* gain and linearity from a least-squares line over the points within +-0.5 V
 .include "$ROOT/benches/sizes.inc"
 .include "$ROOT/benches/buffer.inc"
 
@@ -51,6 +46,7 @@ else
   echo "buffer_linearity_pct = failed"
 end
 echo "buffer_fit_points = $&count"
+rusage all
 .endc
 
 .end

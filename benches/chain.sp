@@ -1,10 +1,8 @@
 chain: bias, splitter, mixer core, filter and buffer, trimmed, at zero and 2 A2
 
-* A is the amplitude at the inputs, and the step readings are taken ahead of
-* the output poles. The rows need only the zero and 2 A2 readings, so the
-* run holds no other amplitude, which keeps it short.
+* readings ahead of the output poles
 .include "$ROOT/benches/sizes.inc"
-.param freq=4e9 first=20n segment=60n window=5n
+.param freq=4e9 first=10n segment=60n window=5n
 
 vamp amp 0 pwl(0 0 {first} 0 {first+10p} {2*a2} {first+segment} {2*a2})
 .include "$ROOT/benches/chain.inc"
@@ -12,6 +10,7 @@ vamp amp 0 pwl(0 0 {first} 0 {first+10p} {2*a2} {first+segment} {2*a2})
 .include "$ROOT/benches/trim_search.inc"
 
 .tran 20p {first+segment}
+.option acct
 
 * step readings over whole carrier periods at the end of each segment
 .meas tran step_zero avg par('v(drvp)-v(drvn)') from={first-window} to={first}

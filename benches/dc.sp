@@ -1,10 +1,6 @@
 dc: detector operating point with EN high, then EN low, no input
 
-* The operating point gives the EN-high figures. EN then falls, and the
-* power-down figures are read 10 us later, because the HBT emitters float
-* with the tails off and an operating point at EN low does not converge.
-* The trim pins sit at code 0, so the output common mode is read untrimmed.
-* The power-down current is the supply's and EN's together.
+* power-down read 10 us after EN falls, because no operating point converges at EN low
 .include "$ROOT/benches/sizes.inc"
 .param t_fall=100n t_end=10u
 vsup vdd 0 {vdd}
@@ -45,6 +41,7 @@ echo "mixer_common_mode_v = $&mixer_common"
 echo "mixer_drop_v = $&mixer_drop"
 echo "vce_enabled_v = $&worst"
 tran 50n $&t_end
+rusage all
 quit
 .endc
 

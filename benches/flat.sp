@@ -1,13 +1,8 @@
 flat: detector DC response at 2, 3, 4, 5 and 6 GHz, 20 mV, and the supply current at 40 mV
 
-* After the trim search, each frequency runs a transient of its own: zero
-* amplitude, then 20 mV. The readings are taken ahead of the output poles,
-* and each frequency's zero reading is taken off its 20 mV reading. The
-* 4 GHz run goes on to 40 mV for the supply current. benches/flatness.tcl
-* turns the five signal_<f>ghz figures into flatness_db. supply_ma is the
-* largest 100 ns average of the supply current over the signal segments.
+* supply_ma is the largest 60 ns average of the supply current with signal
 .include "$ROOT/benches/sizes.inc"
-.param first=20n segment=100n window=5n
+.param first=10n segment=60n window=5n
 .param level={a2}
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -79,6 +74,7 @@ foreach ghz 2 3 4 5 6
 end
 echo "supply_ma = $&supply_max"
 echo "vce_max_v = $&vce_max"
+rusage all
 quit
 .endc
 

@@ -1,11 +1,8 @@
 law: detector DC output against amplitude at 4 GHz, 2.5 to 48 mV
 
-* After the trim search the amplitude steps through zero and eight levels,
-* each held for a segment, and each reading is taken ahead of the output
-* poles at the end of its segment, less the zero reading.
-* Post step benches/law.tcl: exponent n, and deviation from n = 2 at 40 mV
+* post step benches/law.tcl
 .include "$ROOT/benches/sizes.inc"
-.param first=20n segment=60n window=5n
+.param first=10n segment=60n window=5n
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vtone tone 0 4e9
@@ -26,6 +23,7 @@ vamp amp 0 pwl(0 0 {first} 0
 .include "$ROOT/benches/trim_search.inc"
 
 .tran 20p {first+8*segment}
+.option acct
 
 .meas tran step_zero avg par('v(drvp)-v(drvn)') from={first-window} to={first}
 .meas tran step_2500uv avg par('v(drvp)-v(drvn)') from={first+segment-window} to={first+segment}

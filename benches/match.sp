@@ -1,8 +1,6 @@
 match: differential input reflection of the detector to 100 ohm, 2 to 6 GHz
 
-* A 1 V differential AC source behind 2 x 50 ohm gives, at the source side
-* of the coupling caps, v = Z / (Z + 100), so S11 = 2 v - 1 with the caps
-* counted in the load.
+* S11 = 2 v - 1 at the source side of the coupling caps
 .include "$ROOT/benches/sizes.inc"
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -35,6 +33,7 @@ let s11_high = db(s11[40])
 echo "s11_db = $&s11_db"
 echo "s11_2ghz_db = $&s11_low"
 echo "s11_6ghz_db = $&s11_high"
+rusage all
 .endc
 
 .end

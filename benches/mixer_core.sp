@@ -1,8 +1,6 @@
 mixer core alone: square-law deviation and HBT headroom at 4 GHz
 
-* The splitter, loads and tail are ideal here, at the level plan's bias points.
-* The drive steps through zero, the bottom of the law range and 2 A2, and each
-* step changes on a zero crossing of the 4 GHz carrier.
+* ideal splitter, loads and tail, with each step on a carrier zero crossing
 .include "$ROOT/benches/sizes.inc"
 .param freq=4e9 step=2n
 
@@ -22,6 +20,7 @@ brfn rfn 0 v = {0.45*vdd} - 0.5*{rf_gain}*v(amp)*sin(2*pi*{freq}*time)
 xdut outp outn lop lon rfp rfn tail 0 mixer_core
 
 .tran 1p {3*step}
+.option acct
 
 * DC output of each step, over the last four carrier periods
 .meas tran out_zero avg par('v(outp)-v(outn)') from={step-1n} to={step}

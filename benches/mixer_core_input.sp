@@ -1,9 +1,6 @@
 mixer core input capacitance at the LO and RF bases, the load of the splitter copies
 
-* The core sits at its operating point with ideal loads and tail. Each port
-* pair in turn gets a differential AC drive of 1 V, and the capacitance of
-* one side is the imaginary part of its base current over omega times the
-* 0.5 V that the side sees.
+* one side's capacitance from its base current at 0.5 V
 .include "$ROOT/benches/sizes.inc"
 .param freq=4e9
 
@@ -33,6 +30,7 @@ ac lin 1 $&hz $&hz
 let side = -imag(i(vrfp)) / (2 * pi * hz * 0.5)
 let rf_input = 1e15 * side
 echo "rf_input_ff = $&rf_input"
+rusage all
 .endc
 
 .end

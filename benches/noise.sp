@@ -1,10 +1,6 @@
 noise: chain output noise at the trim code, and the signal levels of path gains 1 and 0.5
 
-* The chain runs as in the chain bench. After the trim search, .noise runs at
-* the operating point with no signal, across the ADC inputs, and writes the
-* density to noise_density in the run folder. A transient then holds
-* 0.5 A1, 0.5 A2, A1 and A2 in turn, and the post step (benches/noise.tcl)
-* turns both into the recovered-gain and phase sigmas.
+* post step benches/noise.tcl
 .include "$ROOT/benches/noise.inc"
 
 * ngspice in batch mode drops the measures of a .noise line in a deck that
@@ -18,6 +14,7 @@ setplot noise1
 wrdata noise_density onoise_spectrum
 option klu
 tran 20p $&stop
+rusage all
 quit
 .endc
 

@@ -7,6 +7,7 @@ active splitter: copy gains, phase match and HBT headroom at one frequency
 xdut inp inn lop lon rfp rfn tail_lo tail_rf vdd 0 splitter
 
 .tran {0.005/freq} {8/freq}
+.option acct
 
 * Gain and phase come from the fundamental of the transient, not from an AC
 * run, because ngspice in batch mode drops the AC measures of a deck that

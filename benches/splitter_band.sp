@@ -1,9 +1,6 @@
 active splitter across the band: copy gains and their product at the five flatness frequencies
 
-* The detector's DC output follows the LO gain times the RF gain times the
-* cosine of their phase difference, printed here as copy_product at each
-* frequency. benches/flatness.tcl turns the five products into
-* copy_flatness_db.
+* post step benches/flatness.tcl
 .include "$ROOT/benches/sizes.inc"
 .param freq=4e9
 .include "$ROOT/benches/splitter_drive.inc"
@@ -48,6 +45,7 @@ foreach ghz 2 3 4 5 6
     echo "phase_diff_deg_{$ghz}ghz = $&phase"
     echo "copy_product_{$ghz}ghz = $&product"
 end
+rusage all
 .endc
 
 .end

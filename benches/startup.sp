@@ -1,7 +1,6 @@
 startup: the whole detector from a cold supply, then both EN edges
 
-* VDD ramps from zero with EN high, then EN falls and rises again, with no
-* input and the trim pins at code 0.
+* no input, trim code 0
 .include "$ROOT/benches/sizes.inc"
 .param ramp=1u
 .param t_fall={ramp+5u} t_rise={ramp+10u} t_end={ramp+15u}
@@ -15,11 +14,15 @@ vsourcen sourcen 0 0
 
 * With EN low the tails are off and the HBT emitters float, which stalls
 * the trapezoidal integrator on the edges, so the bench uses gear with a
-* tighter relative tolerance.
-.option method=gear reltol=1e-4
+* tighter relative tolerance. With the redrawn buffer the slow_hot run with
+* the 100 us ramp still stopped at the rising EN edge (time step too small
+* in an npn13G2) until gmin went from 1e-12 to 1e-10 S. KLU then runs the
+* six runs in 114 CPU s against 844 s on the sparse solver.
+.option method=gear reltol=1e-4 gmin=1e-10 klu
 
 * A 50 ns print step keeps the 100 us ramp short of a long run.
 .tran 50n {t_end}
+.option acct
 
 .meas tran supply_ma avg par('-1000*i(vsup)') from={t_end-1u} to={t_end}
 .meas tran start_s when par('-i(vsup)')=1m rise=1

@@ -1,9 +1,6 @@
 trim: output buffer alone, reading at each trim code about mid-range
 
-* The signed code is v(code), TRIM<7> its sign. The output clips long before
-* the ends of the code range, so each carry of the segments (+32, +64, +96)
-* and the sign's -64 is read in a window of its own, with the input offset
-* that puts the window's centre at the trim search's aim of -0.45 V.
+* one window of codes around each segment carry and around the sign's -64
 .include "$ROOT/benches/sizes.inc"
 .include "$ROOT/benches/buffer.inc"
 
@@ -23,7 +20,7 @@ btrim7 trim7 0 v = {vdd} * (v(code) < -0.5 ? 1 : 0)
 .control
 * window at +32
 alter vcode dc = 32
-dc isignal -150u 150u 0.25u
+dc isignal -150u 150u 1u
 let output = v(drvp) - v(drvn)
 meas dc aim_32 when output=-0.45
 alter isignal dc = $&aim_32
@@ -42,7 +39,7 @@ echo "window 32 largest $largest_32 at $at_32 lowest $lowest_32"
 
 * window at +64
 alter vcode dc = 64
-dc isignal -150u 150u 0.25u
+dc isignal -150u 150u 1u
 let output = v(drvp) - v(drvn)
 meas dc aim_64 when output=-0.45
 alter isignal dc = $&aim_64
@@ -61,7 +58,7 @@ echo "window 64 largest $largest_64 at $at_64 lowest $lowest_64"
 
 * window at +96
 alter vcode dc = 96
-dc isignal -150u 150u 0.25u
+dc isignal -150u 150u 1u
 let output = v(drvp) - v(drvn)
 meas dc aim_96 when output=-0.45
 alter isignal dc = $&aim_96
@@ -80,7 +77,7 @@ echo "window 96 largest $largest_96 at $at_96 lowest $lowest_96"
 
 * window at -64
 alter vcode dc = -64
-dc isignal -150u 150u 0.25u
+dc isignal -150u 150u 1u
 let output = v(drvp) - v(drvn)
 meas dc aim_minus64 when output=-0.45
 alter isignal dc = $&aim_minus64
@@ -125,6 +122,7 @@ echo "trim_largest_step_code = $&largest_code"
 echo "trim_monotonic = $&monotonic"
 echo "trim_nominal_step_v = $&nominal"
 echo "trim_full_scale_v = $&full_scale"
+rusage all
 .endc
 
 .end

@@ -103,7 +103,7 @@ The trim search (benches/trim_search.inc) is an ngspice control script that a be
 
 benches/buffer.sp and benches/trim.sp run the buffer alone as xdut, with a 200 uA sink on tail_buf, its inputs fed through the filter from two sinks of half the mixer tail each, which put the mixer loads near VDD - 0.25 V, and the ADC's 1 pF on the outputs (benches/buffer.inc). A differential current between the two loads drives the input. The buffer bench sweeps it at trim code 0 and fits a least-squares line to v(drvp) - v(drvn) against v(inp) - v(inn) over the points within +-0.5 V. It prints buffer_gain, the slope, which is negative because the buffer inverts, and buffer_linearity_pct, the largest residual as a share of the line's span over those points, and it prints both as failed when the output does not reach +0.5 and -0.5 V. The output clips long before the ends of the trim range, so the trim bench reads four windows of 16 codes, around the segment carries at +32, +64 and +96 and around -64, each with the input offset that puts its centre at -0.45 V. It prints the largest step between adjacent codes and the code above it, whether every step rises, the mean step and 254 mean steps as the full scale. Rows hold the linearity to 0.1 %, the largest step to 0.1 V (the width of the zero window) and the steps to rising, at every corner. Both benches do their arithmetic in the control script, and tests run them on an ideal filter and buffer against hand calculations. On the schematic the linearity reads 0.020, 0.019 and 0.033 % at typical, slow_hot and fast_cold, and the largest trim step 0.080, 0.087 and 0.069 V against mean steps of 0.076, 0.085 and 0.064 V.
 
-benches/chain.sp wires the bias generator, the splitter, the mixer core, the filter and the buffer as the detector will, with the input termination and the coupling network supplied by the bench and the ADC's 1 pF on the outputs. After the trim search it holds zero amplitude for 20 ns and then 2 A2 for 60 ns at 4 GHz. It prints zero_v, span_v (the 2 A2 reading less the zero reading, both read at drvp and drvn), max_output_v (the largest differential reading at the drivers and the outputs over the run) and vce_max_v. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V, the largest reading to 0.5 V and the collector-emitter voltage to 1.5 V, at the three corners after extraction and in 40 mismatch samples at typical. `make mc` runs the same bench on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a row (`fog-gauge mc`) to char/chain_mc.md, which doc/sizing.md takes in. Its run of 2026-12-22, on the first buffer with rppd loads and the four-step bench of the time, found an offset sigma of 18.2 mV at the buffer input, signed trim steps with a sigma of 33.3, so the range covers 3.8 sigma rather than the 4.5 of rule 8, and one sample whose operating point did not converge (both open in signoff/pending).
+benches/chain.sp wires the bias generator, the splitter, the mixer core, the filter and the buffer as the detector will, with the input termination and the coupling network supplied by the bench and the ADC's 1 pF on the outputs. After the trim search it holds zero amplitude for 10 ns, which is the operating point the transient starts from, and then 2 A2 for 60 ns at 4 GHz. It prints zero_v, span_v (the 2 A2 reading less the zero reading, both read at drvp and drvn), max_output_v (the largest differential reading at the drivers and the outputs over the run) and vce_max_v. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V, the largest reading to 0.5 V and the collector-emitter voltage to 1.5 V, at the three corners after extraction and in 40 mismatch samples at typical. `make mc` runs the same bench on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a row (`fog-gauge mc`) to char/chain_mc.md, which doc/sizing.md takes in. Its run of 2026-12-24 on the redrawn buffer (200 samples, 6579 CPU s) found an offset sigma of 18.0 mV at the buffer input and signed trim steps with a sigma of 34.9, so the range of 127 steps covers 3.64 sigma rather than the 4.5 of rule 8 (open in signoff/pending). Every sample met every chain row.
 
 benches/noise.sp runs the same chain after the trim search. It runs .noise across the ADC inputs at the operating point with no signal, from 10 Hz to 10 GHz, and then a transient at 0.5 A1, 0.5 A2, A1 and A2 for the signal levels. Its post step (benches/noise.tcl, with lib/noise.tcl) turns the density into the noise of one reading and of a difference of two, as the test takes them: each reading is the mean of 1000 samples at 10 MS/s, the readings start 102 us apart, and every band above 5 MHz aliases into the samples. It works on the autocorrelation of the noise, so aliasing and flicker noise need no special case. With the signal levels it prints gain_sigma_pct, the 1 sigma error of the recovered gain at a true gain of 0.5, and phase_sigma_deg, that of the phase at the 45 degree step between paths of gain 1.0 and 0.8. Rows hold them to 0.5 % and 0.375 degree, a quarter of the recovery rows. Both are missed by far (see Noise below).
 
@@ -117,9 +117,9 @@ The detector (detector) holds every block above in one layout, wired as netlist/
 | en | enable, 3.3 V CMOS, low powers the block down |
 | trim7 to trim0 | TRIM<7:0>, the offset trim code |
 
-Its testbenches instantiate it as xdut, feed it from {vdd}, drive it from a 100 ohm source through 100 pF coupling caps and load each output with the ADC's 1 pF (benches/detector.inc). benches/dc.sp prints the supply current, the output common mode and the mixer outputs' common mode and drop at the operating point, then lowers EN and prints the power-down current 10 us later. benches/match.sp prints s11_db, the worst differential reflection to 100 ohm from 2 to 6 GHz. benches/flat.sp runs the trim search and then one transient at each of 2, 3, 4, 5 and 6 GHz, zero and 20 mV, with a 40 mV segment at 4 GHz. It prints the offset-corrected reading at each frequency and the largest 100 ns average of the supply current, and its post step (benches/flatness.tcl) gives flatness_db as 20 log10 of the largest over the smallest reading. benches/law.sp steps eight amplitudes from 2.5 to 48 mV at 4 GHz after the trim search, and its post step (benches/law.tcl) fits the exponent n over 5 to 40 mV and gives the deviation at 40 mV from n = 2, with the scale of k A^2 fitted through the origin to the readings at 2.5 and 5 mV. The bench also prints the core's conversion (the mixer outputs at 2.5, 5 and 40 mV less the zero reading, as conversion_2500uv_mv, conversion_5mv_mv and conversion_40mv_mv), so the law of the core can be told apart from that of the buffer. benches/startup.sp ramps VDD from zero in 1 us and in 100 us, then lowers and raises EN. Every one of them prints vce_max_v.
+Its testbenches instantiate it as xdut, feed it from {vdd}, drive it from a 100 ohm source through 100 pF coupling caps and load each output with the ADC's 1 pF (benches/detector.inc). benches/dc.sp prints the supply current, the output common mode and the mixer outputs' common mode and drop at the operating point, then lowers EN and prints the power-down current 10 us later. benches/match.sp prints s11_db, the worst differential reflection to 100 ohm from 2 to 6 GHz. benches/flat.sp runs the trim search and then one transient at each of 2, 3, 4, 5 and 6 GHz, zero and 20 mV, with a 40 mV segment at 4 GHz. It prints the offset-corrected reading at each frequency and the largest 60 ns average of the supply current, and its post step (benches/flatness.tcl) gives flatness_db as 20 log10 of the largest over the smallest reading. benches/law.sp steps eight amplitudes from 2.5 to 48 mV at 4 GHz after the trim search, and its post step (benches/law.tcl) fits the exponent n over 5 to 40 mV and gives the deviation at 40 mV from n = 2, with the scale of k A^2 fitted through the origin to the readings at 2.5 and 5 mV. The bench also prints the core's conversion (the mixer outputs at 2.5, 5 and 40 mV less the zero reading, as conversion_2500uv_mv, conversion_5mv_mv and conversion_40mv_mv), so the law of the core can be told apart from that of the buffer. benches/startup.sp ramps VDD from zero in 1 us and in 100 us, then lowers and raises EN. Every one of them prints vce_max_v.
 
-After extraction (signoff runs of 2026-12-23, with the rsil mixer loads and the three-stage buffer) the detector drew at most 5.15 mA without input and 5.16 mA with 40 mV, matched 100 ohm to -22.4 dB, was flat to 0.63 dB from 2 to 6 GHz, drew 0.11 uA with EN low, and kept every HBT at or under 1.41 V in the dc, match, flat and law benches. With the redrawn buffer the dc bench after extraction reads 5.23, 5.41 and 5.68 mA at typical, slow_hot and fast_cold (the buffer takes about 0.5 mA more). The mixer outputs sit at 3.058, 2.573 and 3.465 V at typical, slow_hot and fast_cold (drops of 0.242, 0.397 and 0.165 V). The three-stage buffer expanded by about 5 % at its swing at fast_cold, so the law deviated from n = 2 (scale from the 2.5 and 5 mV readings) by -0.75, -1.01 and +4.32 % at typical, slow_hot and fast_cold. The redrawn buffer is linear to 0.02 to 0.03 % of its range, and on the schematic (fog-gauge sim law of 2026-12-23) the detector deviates by -0.45, +0.09 and -0.65 %, while the core alone deviates by -0.66, -0.42 and -0.92 % on the conversion figures, so the core now sets the law and the buffer adds +0.15 to +0.5 %. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. Every start-up run reaches its end, the slow_hot run with the 100 us ramp included. The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
+After extraction (signoff runs of 2026-12-23, with the rsil mixer loads and the three-stage buffer) the detector drew at most 5.15 mA without input and 5.16 mA with 40 mV, matched 100 ohm to -22.4 dB, was flat to 0.63 dB from 2 to 6 GHz, drew 0.11 uA with EN low, and kept every HBT at or under 1.41 V in the dc, match, flat and law benches. With the redrawn buffer the dc bench after extraction reads 5.23, 5.41 and 5.68 mA at typical, slow_hot and fast_cold (the buffer takes about 0.5 mA more). The mixer outputs sit at 3.058, 2.573 and 3.465 V at typical, slow_hot and fast_cold (drops of 0.242, 0.397 and 0.165 V). The three-stage buffer expanded by about 5 % at its swing at fast_cold, so the law deviated from n = 2 (scale from the 2.5 and 5 mV readings) by -0.75, -1.01 and +4.32 % at typical, slow_hot and fast_cold. The redrawn buffer is linear to 0.02 to 0.03 % of its range, and after extraction the detector deviates by -0.67, -0.10 and -0.81 % (CI run of 2026-12-24 on two cores), on the schematic (fog-gauge sim law of 2026-12-23) by -0.45, +0.09 and -0.65 %, while the core alone deviates by -0.66, -0.42 and -0.92 % on the conversion figures, so the core now sets the law and the buffer adds +0.15 to +0.5 %. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. Every start-up run reaches its end, the slow_hot run with the 100 us ramp included, which with the redrawn buffer needs gmin at 1e-10 S rather than 1e-12 (benches/startup.sp). The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
 
 Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
 
@@ -143,14 +143,20 @@ Every ngspice run gets a folder of its own under build/, with its own .spiceinit
 
 The project needs the `signoff` command on PATH. It runs DRC, LVS, extraction, the specification's rows at every corner and the planted faults, from signoff/detector.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
+Every bench ends its log with ngspice's statistics (`.option acct`, or `rusage all` at the end of its control script), and `make budget` reads them from the last sign-off run: the CPU time of every run, each bench's total and slowest run, and the CPU time per accepted time step of every transient. ngspice prints them cumulated over the run's analyses, so a run's figure holds its trim search too.
+
 Magic extracts no resistance in the wires to an npn13G2, so the extracted mixer core and splitter carry the capacitance of that wiring and the resistance of the other wires only. This is open in signoff/pending. As a stand-in, `make wire-study` puts 20.6 ohm in series with every collector and emitter of the schematic (200 squares of metal4 at its highest sheet resistance, longer than any track of either cell) and runs both cells' benches at every corner.
 
 ## Use
 
+On a fresh Debian machine with the EDA tools and the kit, these two commands do all the set-up: each first installs the packages it uses that are missing (tcl, tcllib, patch and git, through apt-get, with sudo when not root).
+
     make          # sizes from the sweep, builds the layouts and runs signoff run signoff/detector.toml
     make test     # unit tests, ending with "N passed, N failed"
+    make budget   # CPU time of every bench run of the last sign-off run, and per time step
     make mc       # the chain bench over 200 mismatch samples (MC_SAMPLES, MC_SEED), summary in char/chain_mc.md and doc/sizing.md
     make noise-split  # the noise split that sizes the mixer tail and each device's share, in char/noise_split.csv, char/noise_shares.csv and doc/sizing.md
+    make settling # the settling study, summary in char/settling.md and doc/settling.md
 
 `bin/fog-gauge --help` lists the tool's commands. A test that fails on the committed design and is open in signoff/pending is named in tests/misses with its reason; make test prints it as a listed miss and does not count it, and fails once it passes, so that the list stays true.
 
@@ -164,7 +170,7 @@ The mixer loads then became rsil and A1 became 5 mV, a quarter of A2. The method
 
 `make noise-split` also writes each device's share of the difference noise at typical and at slow_hot to char/noise_shares.csv (`fog-gauge shares`), and doc/sizing.md lists the ten largest at slow_hot. A device there is a set of repeated instances of one model, size and nodes, as `fog-gauge devices` groups them, and a kit model's inner elements (an HBT's substrate and thermal resistors) count with it. A part that ngspice also prints under its own name, such as a MOS device's flicker noise, is counted once, in its device's total. On the schematic at slow_hot (make noise-split of 2026-12-23, redrawn buffer) the quad's four devices make 48.7 % of the variance, the buffer 45.3 % (the input pair 12.3 % a side, stage 2 5.4 % a side) and the mixer loads 4.5 %. With the three-stage buffer the buffer made 70.4 %. The buffer's share stays above the 25 % that the redraw aimed at, because its input pair's capacitance loads the mixer load and the pair cannot grow without slowing every step (signoff/pending gives the numbers).
 
-The mixer tail is sized from these rows in doc/sizing.md. The quad's shot noise falls against the signal as the square root of the tail, but even a noiseless buffer and filter would leave about 0.67 % of gain at slow_hot at 1.3 mA, the largest tail that rule 2 and the LO input row allow (at 1.4 mA the quad needs four instances a side, which fall under the fT floor and put the LO input over 40 fF). The tail therefore stays at 1.2 mA. On the schematic the redrawn buffer leaves 0.63, 0.97 and 0.45 % of gain and 0.407, 0.630 and 0.296 degree of phase at typical, slow_hot and fast_cold (make noise-split of 2026-12-23), against 0.98, 1.39 and 0.76 % and 0.638, 0.909 and 0.486 degree with the three-stage buffer. The next step of the plan is x_quad and F chosen anew for more signal at the same shot noise, and both rows stay open in signoff/pending.
+The mixer tail is sized from these rows in doc/sizing.md. The quad's shot noise falls against the signal as the square root of the tail, but even a noiseless buffer and filter would leave about 0.67 % of gain at slow_hot at 1.3 mA, the largest tail that rule 2 and the LO input row allow (at 1.4 mA the quad needs four instances a side, which fall under the fT floor and put the LO input over 40 fF). The tail therefore stays at 1.2 mA. The redrawn buffer leaves 0.66, 1.03 and 0.48 % of gain and 0.427, 0.672 and 0.310 degree of phase at typical, slow_hot and fast_cold after extraction (CI run of 2026-12-24 on two cores), and 0.63, 0.97 and 0.45 % and 0.407, 0.630 and 0.296 degree on the schematic (make noise-split of 2026-12-23), against 0.98, 1.39 and 0.76 % and 0.638, 0.909 and 0.486 degree with the three-stage buffer. The next step of the plan is x_quad and F chosen anew for more signal at the same shot noise, and both rows stay open in signoff/pending.
 
 ## Studies
 

@@ -91,10 +91,9 @@ make mc ran the chain bench on the schematic with the samples and seed below (ch
 | Figure | Value |
 |---|---|
 | Samples (seed 1) | 200 |
-| Offset at the buffer input, mean and sigma | 1.23 mV, 18.24 mV |
-| Offset at the buffer input, least and greatest | -44.55 mV, 57.21 mV |
-| Signed trim steps, mean and sigma | -2.6, 33.3 |
-| Signed trim steps, least and greatest | -85, 103 |
-| Trim range in sigmas of the signed steps | 3.81 |
-| Samples that miss a row or failed to run | 1 |
-| Miss: sample 10082, run | failed: {run.log:35: Error: Transient op failed, timestep too small} |
+| Offset at the buffer input, mean and sigma | 1.23 mV, 18.04 mV |
+| Offset at the buffer input, least and greatest | -44.37 mV, 56.01 mV |
+| Signed trim steps, mean and sigma | -3.3, 34.9 |
+| Signed trim steps, least and greatest | -91, 103 |
+| Trim range in sigmas of the signed steps | 3.64 |
+| Samples that miss a row or failed to run | 0 |
