@@ -66,6 +66,8 @@ proc project::bench_deck {bench_path header netlists root} {
 # Returns the figures of each corner in the order given.
 proc project::run_bench {bench_path corners netlists root runs} {
     file delete -force $runs
+    # an include's own includes name $ROOT, which ngspice reads from the environment
+    set ::env(ROOT) $root
     set jobs {}
     foreach corner $corners {
         set deck [project::bench_deck $bench_path [ngspice::corner_header $corner] $netlists $root]

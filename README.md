@@ -176,6 +176,8 @@ The mixer tail is sized from these rows in doc/sizing.md. The quad's shot noise 
 
 Two decks are run by hand and not by sign-off. `make wire-study` is the stand-in for the wire resistance that extraction leaves out (see Sign-off), and runs the mixer core, splitter and splitter band benches. `fog-gauge sim mixer_core_noise` prints the output noise of the mixer core through an ideal, noiseless two-pole 200 MHz filter, referred to a differential current, and shows that the filter of the plan passes more noise than gain recovery can take (see the design review).
 
+`make settling` runs benches/settling.sp on the extracted detector at the three corners and again at half the time step at typical, and writes the length of step after which each node stays within 0.05 % of its end value, and how far each bias line moves, to char/settling.md (`fog-gauge settling`). benches/buffer_step.sp steps the buffer bench's input and prints the same grid for the buffer's input and stages (`fog-gauge sim buffer_step`). doc/settling.md gives their runs of 2026-12-24: the reading settles in 80 to 115 ns, against the 30 ns of the plan, mostly because the input pair loads the filter, and halving the 20 ps time step moves it by 0.087 %.
+
 ## Layout
 
 The layout is written in Magic Tcl and built by make into build/gds. The npn13G2 cell is read from the kit's GDS with `gds readonly true`. Magic's rppd generator leaves out EXTBlock, so layout/rppd_extblock.py adds it over each resistor's pSD outline after the GDS is written. Magic runs in a folder of its own under build/layout, because it reopens any .mag file it finds where it runs.

@@ -22,6 +22,14 @@ The mixer outputs have a slow tail after their two 0.8 ns poles. At typical they
 
 The benches keep their 60 ns steps. Lengthening them to 115 ns would take the law and chain transients to about 1.8 times their time points, which the CI budget does not hold (signoff/pending gives the numbers). The zero segment of the chain, flat and law benches is 10 ns rather than 20 ns, because the transient starts from the operating point at zero amplitude and nothing moves before the step.
 
+## Where the tail comes from
+
+benches/buffer_step.sp steps the mixer current of the buffer bench by 2 uA from the code-0 point at -0.45 V, with the mixer as ideal current sinks, and prints the same 5 ns grid for the buffer's input (filtp less filtn), its stage outputs and the reading. On the schematic (fog-gauge sim buffer_step of 2026-12-24) the buffer's input, which is the output of the filter's second section, falls back by a time constant of about 6.6 ns at typical (0.40 % short at 30 ns, 0.09 % at 40 ns), about 9 ns at slow_hot and 5 ns at fast_cold. The filter's sections were sized for 0.8 ns each with 5 pF of buffer input (buffer_input_f in spec/detector.toml), so the 1200 um by 2 um input pair loads the filter well beyond that. Stage 2 adds its own lag at slow_hot (its output 14 % short at 30 ns against 1.2 % at the input), and the reading alone settles to 0.05 % in about 75 ns at slow_hot, 55 ns at typical and 45 ns at fast_cold. The input node sets the mixer outputs' tail too, since the second section's resistor is smaller than the load.
+
+The npn13G2 model also heats itself (selft = 1). On the schematic at typical (fog-gauge sim settling of 2026-12-24) the mixer outputs settle in 65 ns and the reading in 80 ns, and with selft = 0 on every npn13G2 of the mixer and the splitter, in a copy of the netlists that is not committed, in 45 and 60 ns, with a 2 A2 step 4 % smaller. A further copy with the coupling network's base bias at 2 kohm rather than 10 kohm read the same tail, so the bias network does not set it.
+
+So 30 ns needs the buffer's input capacitance brought back to what the filter was sized for, which at the same noise needs the low-noise pre-amplifier that signoff/pending names, a faster stage 2 at slow_hot, and a step long enough for the HBTs' heating, about 20 ns of today's length.
+
 ## Time step
 
 At 10 ps the reading's 2 A2 step is 0.087 % smaller than at 20 ps from 100 ns on (0.099 % at 60 ns, 0.089 % at 85 ns), and the zero reading is the same to 0.1 uV. The difference is a gain error of the rectified 4 GHz signal at 12.5 points a period, and it is steady, so it cancels in ratios of readings. It is still more than the 0.05 % asked. If the error falls as the square of the step, as the trapezoidal rule's does, a step of about 14 ps would meet it, at 1.4 times the time points. That step has not been run.
