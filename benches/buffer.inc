@@ -18,3 +18,6 @@ xfilter vdd 0 mixp mixn filtp filtn filter
 xdut vdd 0 en tail_buf filtp filtn drvp drvn outp outn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 buffer
 cadcp outp 0 {adc_load}
 cadcn outn 0 {adc_load}
+
+* the sparse solver took about 7 ms an iteration on the extracted buffer
+.option klu
