@@ -143,7 +143,7 @@ Every ngspice run gets a folder of its own under build/, with its own .spiceinit
 
 The project needs the `signoff` command on PATH. It runs DRC, LVS, extraction, the specification's rows at every corner and the planted faults, from signoff/detector.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-Every bench ends its log with ngspice's statistics (`.option acct`, or `rusage all` at the end of its control script), and `make budget` reads them from the last sign-off run: the CPU time of every run, each bench's total and slowest run, and the CPU time per accepted time step of every transient. ngspice prints them cumulated over the run's analyses, so a run's figure holds its trim search too.
+Every bench ends its log with ngspice's statistics (`.option acct`, or `rusage all` at the end of its control script), and `make budget` reads them from the last sign-off run: the CPU time of every run, each bench's total and slowest run, and the CPU time per accepted time step of every transient. ngspice prints them cumulated over the run's analyses, so a run's figure holds its trim search too. For one run, the chain deck at typical cut to 10 ns on KLU, ngspice's 7.7 s of analysis stood against 9.9 s of user time from /usr/bin/time, the rest being the netlist's loading (2026-12-24).
 
 Magic extracts no resistance in the wires to an npn13G2, so the extracted mixer core and splitter carry the capacitance of that wiring and the resistance of the other wires only. This is open in signoff/pending. As a stand-in, `make wire-study` puts 20.6 ohm in series with every collector and emitter of the schematic (200 squares of metal4 at its highest sheet resistance, longer than any track of either cell) and runs both cells' benches at every corner.
 
