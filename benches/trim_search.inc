@@ -1,13 +1,14 @@
 * Offset trim search at zero signal
 * Include before the bench's own .control block: ngspice 45 runs the .control blocks of a deck and its includes in deck order.
-* The operating points run on the sparse solver and the transient after the
-* search on KLU, about four times as fast on the extracted detector. KLU
-* failed or misplaced the operating point of some extracted mismatch
-* samples, whose rsil loads write their heads as voltage branches, unless
-* gmin was raised from 1e-12 to 1e-10 S, which moved the reading of one
-* sample by 24 uV. Every operating point here needed gmin stepping after a
-* hundred failed direct iterations, so noopiter starts there: one search
-* took 25 CPU s against 107.
+* The transient after the search runs on KLU, about four times as fast as
+* the sparse solver on the extracted detector. At the default gmin of
+* 1e-12 S KLU failed the operating point of some extracted mismatch
+* samples, whose rsil loads write their heads as voltage branches, and
+* 1e-10 S brought all of them through and moved one sample's reading by
+* 24 uV. KLU then found the same codes in the search, but no faster, so the
+* search stays on the sparse solver. Every operating point here needed gmin
+* stepping after a hundred failed direct iterations, so noopiter starts
+* there: one search took 25 CPU s against 107.
 .option noopiter gmin=1e-10
 .control
 option sparse
