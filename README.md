@@ -99,7 +99,7 @@ The offset trim DAC sinks a current from one load of stage 1. TRIM<7> chooses th
 
 The buffer's gain sets two margins at once. The span at 2 A2 must stay at least 0.3 V, and the zero reading, which the trim search leaves within about half a unit step of -0.45 V, must stay inside -0.45 +- 0.05 V, which also keeps max_output_v under 0.5 V. A higher gain widens the span and the step together. The redrawn buffer's gain is 146, 165 and 115 at typical, slow_hot and fast_cold (buffer bench), and on the chain bench after extraction it reads spans of 0.386, 0.400 and 0.348 V, and 0.352 V at least and zero readings from -0.481 to -0.413 V in the 22 mismatch samples that a sign-off run of 2026-12-23 read before it was stopped.
 
-The trim search (benches/trim_search.inc) is an ngspice control script that a bench includes before its own .control block. It finds the code by successive approximation on operating points at zero amplitude, setting the trim sources with alter, so the run keeps its mismatch sample. The sign comes first, then the seven magnitude bits, and a last comparison with the next code up keeps whichever reading is nearer -0.45 V. It prints trim_code and zero_v, and prints zero_v as failed when the search ends at the end of the range. Its operating points run on the sparse solver, straight into gmin stepping (noopiter), and it leaves KLU set for the bench's transients, which run about four times as fast on it. KLU alone failed or misplaced the operating point of some extracted mismatch samples, and a gmin of 1e-10 S rather than 1e-12 brought all 40 samples and the three corners of the chain bench through (signoff sim of 2026-12-24: 43 runs, 3109 CPU s in all, every chain row met). Its tests run it on an ideal buffer with offsets just inside and outside the range on both signs and on a code boundary.
+The trim search (benches/trim_search.inc) is an ngspice control script that a bench includes before its own .control block. It finds the code by successive approximation on operating points at zero amplitude, setting the trim sources with alter, so the run keeps its mismatch sample. The sign comes first, then the seven magnitude bits, and a last comparison with the next code up keeps whichever reading is nearer -0.45 V. It prints trim_code and zero_v, and prints zero_v as failed when the search ends at the end of the range. Its operating points run on the sparse solver, straight into gmin stepping (noopiter), and it leaves KLU set for the bench's transients, which run about four times as fast on it. KLU alone failed the operating point of some extracted mismatch samples, and a gmin of 1e-10 S rather than 1e-12 brought all 40 samples and the three corners of the chain bench through (signoff sim of 2026-12-24: 43 runs, 3109 CPU s in all, every chain row met). Its tests run it on an ideal buffer with offsets just inside and outside the range on both signs and on a code boundary.
 
 benches/buffer.sp and benches/trim.sp run the buffer alone as xdut, with a 200 uA sink on tail_buf, its inputs fed through the filter from two sinks of half the mixer tail each, which put the mixer loads near VDD - 0.25 V, and the ADC's 1 pF on the outputs (benches/buffer.inc). A differential current between the two loads drives the input. The buffer bench sweeps it at trim code 0 and fits a least-squares line to v(drvp) - v(drvn) against v(inp) - v(inn) over the points within +-0.5 V. It prints buffer_gain, the slope, which is negative because the buffer inverts, and buffer_linearity_pct, the largest residual as a share of the line's span over those points, and it prints both as failed when the output does not reach +0.5 and -0.5 V. The output clips long before the ends of the trim range, so the trim bench reads four windows of 16 codes, around the segment carries at +32, +64 and +96 and around -64, each with the input offset that puts its centre at -0.45 V. It prints the largest step between adjacent codes and the code above it, whether every step rises, the mean step and 254 mean steps as the full scale. Rows hold the linearity to 0.1 %, the largest step to 0.1 V (the width of the zero window) and the steps to rising, at every corner. Both benches do their arithmetic in the control script, and tests run them on an ideal filter and buffer against hand calculations. On the schematic the linearity reads 0.020, 0.019 and 0.033 % at typical, slow_hot and fast_cold, and the largest trim step 0.080, 0.087 and 0.069 V against mean steps of 0.076, 0.085 and 0.064 V.
 
