@@ -45,9 +45,7 @@ if {[llength $argv] > 1} {
 }
 set log [lindex $argv 0]
 if {[catch {
-    if {$log eq ""} {
-        set log [file join [project::signoff_dir LOG] run.log]
-    }
+    set log [project::run_log $log]
     law $root $log
 } result]} {
     puts stderr "law: $result"

@@ -2,7 +2,7 @@
 # Post step of the settling benches, on LOG or $SIGNOFF_DIR/run.log
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {toml ngspice project settling} {
+foreach library {toml ngspice project dsp settling} {
     source [file join $root lib $library.tcl]
 }
 
@@ -12,9 +12,7 @@ if {[llength $argv] > 1} {
 }
 set log [lindex $argv 0]
 if {[catch {
-    if {$log eq ""} {
-        set log [file join [project::signoff_dir LOG] run.log]
-    }
+    set log [project::run_log $log]
     set figures [ngspice::results $log -may_fail zero_v]
     list [settling::lengths $figures [dict get [project::spec $root] signal settling_tolerance]] [settling::line_moves $figures]
 } result]} {

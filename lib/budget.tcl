@@ -49,11 +49,10 @@ proc budget::runs {folder} {
     }
     set runs {}
     foreach log [lsort $logs] {
-        set run [file tail [file dirname $log]]
-        set bench [file tail [file dirname [file dirname $log]]]
-        set relative [lrange [file split $log] [llength [file split $folder]] end]
-        if {[lindex $relative 0] eq "faults"} {
-            set bench "fault:[lindex $relative 1]:$bench"
+        set parts [lrange [file split $log] [llength [file split $folder]] end]
+        lassign [lrange $parts end-2 end-1] bench run
+        if {[lindex $parts 0] eq "faults"} {
+            set bench "fault:[lindex $parts 1]:$bench"
         }
         lappend runs [list $bench $run [budget::read_run $log]]
     }

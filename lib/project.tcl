@@ -29,6 +29,14 @@ proc project::signoff_dir {argument} {
     return $::env(SIGNOFF_DIR)
 }
 
+# a post step's run log: the one given, or the sign-off run's own
+proc project::run_log {log} {
+    if {$log eq ""} {
+        return [file join [project::signoff_dir LOG] run.log]
+    }
+    return $log
+}
+
 proc project::corners {limits} {
     if {![dict exists $limits corner] || ![llength [dict get $limits corner]]} {
         error "the specification names no corners"

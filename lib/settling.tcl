@@ -8,30 +8,26 @@ namespace eval settling {
     variable lines {vcm vquad vlower tail_mix}
 }
 
-proc settling::finite {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
-}
-
 # The shortest length from which every later window average stays within
 # tolerance times the step (end value less zero) of the end value, as
 # {length settled}. levels maps a length to its average, in any order. A
 # node that is only within the band at the last length has not settled,
 # and comes back with that length and settled 0.
 proc settling::length {zero levels tolerance} {
-    if {![settling::finite $zero]} {
+    if {![dsp::finite $zero]} {
         error "settling: zero reading is not a number: $zero"
     }
-    if {![settling::finite $tolerance] || $tolerance <= 0} {
+    if {![dsp::finite $tolerance] || $tolerance <= 0} {
         error "settling: tolerance must be positive, got $tolerance"
     }
     if {[dict size $levels] < 2} {
         error "settling: needs two lengths or more, got [dict size $levels]"
     }
     dict for {length value} $levels {
-        if {![settling::finite $length] || $length <= 0} {
+        if {![dsp::finite $length] || $length <= 0} {
             error "settling: length is not a positive number: $length"
         }
-        if {![settling::finite $value]} {
+        if {![dsp::finite $value]} {
             error "settling: reading at $length is not a number: $value"
         }
     }
@@ -89,7 +85,7 @@ proc settling::line_moves {figures} {
         lassign [settling::levels $figures $line] zero levels
         set largest 0.0
         dict for {length value} $levels {
-            if {![settling::finite $value]} {
+            if {![dsp::finite $value]} {
                 error "settling: $line at $length is not a number: $value"
             }
             set largest [expr {max($largest, abs($value - $zero))}]
@@ -146,7 +142,7 @@ proc settling::report {coarse_folder fine_folder tolerance} {
     foreach corner $corners {
         foreach row [settling::lengths [dict get $coarse $corner] $tolerance] {
             lassign $row node length settled
-            dict set cells $node $corner [expr {$settled ? "$length ns" : "over [expr {$length - 5}] ns"}]
+            dict set cells $node $corner [expr {$settled ? "$length ns" : "not by $length ns"}]
         }
         foreach row [settling::line_moves [dict get $coarse $corner]] {
             dict set cells [lindex $row 0] $corner [format "%.1f uV" [lindex $row 1]]

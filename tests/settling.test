@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::test
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {ngspice settling} {
+foreach library {ngspice dsp settling} {
     source [file join $root lib $library.tcl]
 }
 
