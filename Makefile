@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := mixer_core splitter bias filter buffer termination coupling detector
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist sizes layout signoff test packages wire-study mc noise-split budget settling clean
+.PHONY: all netlist sizes layout signoff test packages wire-study mc noise-split budget settling settle-check clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -73,17 +73,16 @@ budget:
 wire-study:
 	tclsh benches/wire_resistance.tcl
 
-# More mismatch samples of the chain bench than sign-off runs, with a fixed
-# seed. They run on the schematic, where a run takes a quarter of the CPU
-# time of the extracted one. The summary is committed and goes into
+# More mismatch samples of the recover_mc bench than sign-off runs, with a
+# fixed seed, on the schematic. The summary is committed and goes into
 # doc/sizing.md.
 MC_SAMPLES ?= 200
 MC_SEED ?= 1
 # A sample that fails to simulate stops signoff sim with an error, and the
 # summary lists it as a miss, so make goes on to write the summary.
 mc: netlist
-	-signoff sim signoff/detector.toml chain --schematic --samples $(MC_SAMPLES) --seed $(MC_SEED) --out build/mc
-	bin/fog-gauge mc build/mc $(MC_SEED) > char/chain_mc.md
+	-signoff sim signoff/detector.toml recover_mc --schematic --samples $(MC_SAMPLES) --seed $(MC_SEED) --out build/mc
+	bin/fog-gauge mc build/mc $(MC_SEED) > char/mc.md
 	bin/fog-gauge size
 
 # The split of the noise bench's difference noise into the part that scales
@@ -102,6 +101,11 @@ settling: netlist layout
 	signoff sim benches/settling.toml settling --out build/settling
 	signoff sim benches/settling.toml settling_fine --corner typical --out build/settling_fine
 	bin/fog-gauge settling build/settling build/settling_fine > char/settling.md
+
+# The outputs over the recover bench's long step at typical, 2 GHz, from
+# which doc/recovery.md reads settle_us by hand
+settle-check: netlist layout
+	signoff sim benches/settling.toml recover_wave --corner typical --out build/settle_check
 
 clean:
 	rm -rf build

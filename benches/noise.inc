@@ -1,6 +1,6 @@
 * Noise bench chain: trimmed, with the four signal levels of the readings
 .include "$ROOT/benches/sizes.inc"
-* The extracted buffer needs the 60 ns segments of the chain bench: with
+* The extracted buffer needs segments of 60 ns: with
 * 30 ns the differences read about 25 % high at typical, and with 100 ns
 * 2 to 3 % higher than with 60 ns, so the sigmas err that much high.
 .param freq=4e9 first=60n segment=60n window=5n

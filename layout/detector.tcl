@@ -678,6 +678,14 @@ foreach key {buf.drvp buf.drvn buf.trim0 buf.trim1 buf.trim2 buf.trim3
     tag [string range $key 4 end] m4 $x $y
 }
 
+# The HBT emitter nets that the benches probe keep their names only through
+# labels in the top cell when a layout fault has the cell extracted flat.
+foreach {name port} {xsplitter lo_e1 xsplitter lo_e2 xsplitter rf_e1 xsplitter rf_e2
+                     xmixer quad_ep xmixer quad_en xmixer rf_ep xmixer rf_en} {
+    lassign [label_at $name $port] x y
+    tag ${name}_$port m4 $x $y 0.3
+}
+
 # spacing between the wires of different nets drawn here
 set count [llength $shapes]
 for {set i 0} {$i < $count} {incr i} {

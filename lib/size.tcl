@@ -1,6 +1,4 @@
-# Sizing of the mixer core and the active splitter from the fT curves and
-# the design table. Each step records its equation, inputs and result, and
-# the report and netlists are written from those records.
+# Sizing of the mixer core and the active splitter from the fT curves and the design table
 
 namespace eval size {
     variable boltzmann_over_q 8.617333e-5
@@ -425,6 +423,12 @@ proc size::bench_params {sizes spec generator} {
         [dict get $sizes splitter lo_tail] [dict get $sizes splitter rf_tail] [dict get $spec splitter load_f]]
     lappend lines [format ".param alow=%.6g ahigh=%.6g" [dict get $spec signal law_low_v] [dict get $spec signal law_high_v]]
     lappend lines [format ".param a1=%.6g a2=%.6g adc_load=%.6g" [dict get $spec signal a1_v] [dict get $spec signal a2_v] [dict get $spec adc load_f]]
+    lassign [dict get $spec signal recover_gains] low high
+    lassign [dict get $spec signal phase_gains] first second
+    lassign [dict get $spec signal recover_phases_deg] phase_low phase_mid phase_high
+    lappend lines [format ".param gain_low=%.6g gain_high=%.6g first_gain=%.6g second_gain=%.6g" $low $high $first $second]
+    lappend lines [format ".param phase_low=%.6g phase_mid=%.6g phase_high=%.6g settle_band=%.6g" \
+        $phase_low $phase_mid $phase_high [dict get $spec signal settle_band]]
     return [join $lines \n]\n
 }
 

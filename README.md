@@ -97,15 +97,15 @@ The output buffer (buffer) takes the filtered mixer output, a few millivolts on 
 
 The offset trim DAC sinks a current from one load of stage 1. TRIM<7> chooses the side (high lowers the reading) and TRIM<6:0> the number of unit currents: TRIM<4:0> switch binary groups of 1, 2, 4, 8 and 16 units, and TRIM<6:5> switch three segments of 32 units through NMOS switch networks, so that the upper bits count as a thermometer. Each group and segment is one sg13_hv_nmos of l = 40 um, mirrored from a reference of (VDD - V_SG - V_GS) / R. A device loses about 0.285 um of width at its edges in the kit's model, so a group of n units is drawn n (4 - 0.285) + 0.285 um wide, and without that a segment ran 7.5 % strong and its carry step was 1.34 times the mean.
 
-The buffer's gain sets two margins at once. The span at 2 A2 must stay at least 0.3 V, and the zero reading, which the trim search leaves within about half a unit step of -0.45 V, must stay inside -0.45 +- 0.05 V, which also keeps max_output_v under 0.5 V. A higher gain widens the span and the step together. The redrawn buffer's gain is 146, 165 and 115 at typical, slow_hot and fast_cold (buffer bench), and on the chain bench after extraction it reads spans of 0.386, 0.400 and 0.348 V, and 0.352 V at least and zero readings from -0.481 to -0.413 V in the 22 mismatch samples that a sign-off run of 2026-12-23 read before it was stopped.
+The buffer's gain sets two margins at once. The span at 2 A2 must stay at least 0.3 V, and the zero reading, which the trim search leaves within about half a unit step of -0.45 V, must stay inside -0.45 +- 0.05 V, which also keeps max_output_v under 0.5 V. A higher gain widens the span and the step together. The redrawn buffer's gain is 146, 165 and 115 at typical, slow_hot and fast_cold (buffer bench). On the recover bench after extraction (sign-off run of 2026-12-24) the span reads 0.357 to 0.385 V at typical, 0.410 to 0.440 V at slow_hot and 0.295 to 0.317 V at fast_cold, so fast_cold at 2 GHz misses the 0.3 V by 4.5 mV (open in signoff/pending). In the 40 mismatch samples of recover_mc it reads 0.338 V at least, with zero readings from -0.489 to -0.413 V.
 
 The trim search (benches/trim_search.inc) is an ngspice control script that a bench includes before its own .control block. It finds the code by successive approximation on operating points at zero amplitude, setting the trim sources with alter, so the run keeps its mismatch sample. The sign comes first, then the seven magnitude bits, and a last comparison with the next code up keeps whichever reading is nearer -0.45 V. It prints trim_code and zero_v, and prints zero_v as failed when the search ends at the end of the range. Its operating points run on the sparse solver, straight into gmin stepping (noopiter), and it leaves KLU set for the bench's transients, which run about four times as fast on it. KLU alone failed the operating point of some extracted mismatch samples, and a gmin of 1e-10 S rather than 1e-12 brought all 40 samples and the three corners of the chain bench through (signoff sim of 2026-12-24: 43 runs, 3109 CPU s in all, every chain row met). Its tests run it on an ideal buffer with offsets just inside and outside the range on both signs and on a code boundary.
 
 benches/buffer.sp and benches/trim.sp run the buffer alone as xdut, with a 200 uA sink on tail_buf, its inputs fed through the filter from two sinks of half the mixer tail each, which put the mixer loads near VDD - 0.25 V, and the ADC's 1 pF on the outputs (benches/buffer.inc). A differential current between the two loads drives the input. The buffer bench sweeps it at trim code 0 and fits a least-squares line to v(drvp) - v(drvn) against v(inp) - v(inn) over the points within +-0.5 V. It prints buffer_gain, the slope, which is negative because the buffer inverts, and buffer_linearity_pct, the largest residual as a share of the line's span over those points, and it prints both as failed when the output does not reach +0.5 and -0.5 V. The output clips long before the ends of the trim range, so the trim bench reads four windows of 16 codes, around the segment carries at +32, +64 and +96 and around -64, each with the input offset that puts its centre at -0.45 V. It prints the largest step between adjacent codes and the code above it, whether every step rises, the mean step and 254 mean steps as the full scale. Rows hold the linearity to 0.1 %, the largest step to 0.1 V (the width of the zero window) and the steps to rising, at every corner. Both benches do their arithmetic in the control script, and tests run them on an ideal filter and buffer against hand calculations. On the schematic the linearity reads 0.020, 0.019 and 0.033 % at typical, slow_hot and fast_cold, and the largest trim step 0.080, 0.087 and 0.069 V against mean steps of 0.076, 0.085 and 0.064 V.
 
-benches/chain.sp wires the bias generator, the splitter, the mixer core, the filter and the buffer as the detector will, with the input termination and the coupling network supplied by the bench and the ADC's 1 pF on the outputs. After the trim search it holds zero amplitude for 10 ns, which is the operating point the transient starts from, and then 2 A2 for 60 ns at 4 GHz. It prints zero_v, span_v (the 2 A2 reading less the zero reading, both read at drvp and drvn), max_output_v (the largest differential reading at the drivers and the outputs over the run) and vce_max_v. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V, the largest reading to 0.5 V and the collector-emitter voltage to 1.5 V, at the three corners after extraction and in 40 mismatch samples at typical. `make mc` runs the same bench on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a row (`fog-gauge mc`) to char/chain_mc.md, which doc/sizing.md takes in. Its run of 2026-12-24 on the redrawn buffer (200 samples, 6579 CPU s) found an offset sigma of 18.0 mV at the buffer input and signed trim steps with a sigma of 34.9, so the range of 127 steps covers 3.64 sigma rather than the 4.5 of rule 8 (open in signoff/pending). Every sample met every chain row.
+benches/recover.sp and benches/recover_mc.sp run the self-test itself on the extracted detector (doc/recovery.md). After the trim search, recover steps the drive through the sixteen amplitude steps of the measurement at 2, 4 or 6 GHz, and at 2 GHz it then holds 2 A2 for 2.5 us. Its post step recovers the path gains and phases from the step readings and prints their errors, plainly and through the 6-bit ADC model, and the deck prints zero_v, span_v, max_output_v and vce_max_v, and at 2 GHz the settling figures. recover_mc runs the eight gain steps at 4 GHz in 40 mismatch samples. Rows hold the zero reading within -0.45 +- 0.05 V, the span to at least 0.3 V and the largest reading to 0.5 V at every corner, frequency and sample. `make mc` runs recover_mc on the schematic over 200 samples with a fixed seed and writes the spread of the offset, the codes used and every sample that misses a deck row (`fog-gauge mc`) to char/mc.md, which doc/sizing.md takes in. The summary committed there is still the chain bench's run of 2026-12-24 (200 samples, 6579 CPU s), which found an offset sigma of 18.0 mV at the buffer input and signed trim steps with a sigma of 34.9, so the range of 127 steps covers 3.64 sigma rather than the 4.5 of rule 8 (open in signoff/pending). make mc has not been run on recover_mc.
 
-benches/noise.sp runs the same chain after the trim search. It runs .noise across the ADC inputs at the operating point with no signal, from 10 Hz to 10 GHz, and then a transient at 0.5 A1, 0.5 A2, A1 and A2 for the signal levels. Its post step (benches/noise.tcl, with lib/noise.tcl) turns the density into the noise of one reading and of a difference of two, as the test takes them: each reading is the mean of 1000 samples at 10 MS/s, the readings start 102 us apart, and every band above 5 MHz aliases into the samples. It works on the autocorrelation of the noise, so aliasing and flicker noise need no special case. With the signal levels it prints gain_sigma_pct, the 1 sigma error of the recovered gain at a true gain of 0.5, and phase_sigma_deg, that of the phase at the 45 degree step between paths of gain 1.0 and 0.8. Rows hold them to 0.5 % and 0.375 degree, a quarter of the recovery rows. Both are missed by far (see Noise below).
+benches/noise.sp runs the chain of bias, splitter, mixer core, filter and buffer (benches/chain.inc) after the trim search. It runs .noise across the ADC inputs at the operating point with no signal, from 10 Hz to 10 GHz, and then a transient at 0.5 A1, 0.5 A2, A1 and A2 for the signal levels. Its post step (benches/noise.tcl, with lib/noise.tcl) turns the density into the noise of one reading and of a difference of two, as the test takes them: each reading is the mean of 1000 samples at 10 MS/s, the readings start 102 us apart, and every band above 5 MHz aliases into the samples. It works on the autocorrelation of the noise, so aliasing and flicker noise need no special case. With the signal levels it prints gain_sigma_pct, the 1 sigma error of the recovered gain at a true gain of 0.5, and phase_sigma_deg, that of the phase at the 45 degree step between paths of gain 1.0 and 0.8. Rows hold them to 0.5 % and 0.375 degree, a quarter of the recovery rows. Both are missed by far (see Noise below).
 
 The detector (detector) holds every block above in one layout, wired as netlist/detector.spice, which fog-gauge size writes.
 
@@ -133,7 +133,7 @@ fog-gauge sweeps fT of one npn13G2 emitter at every HBT corner and temperature o
 | `fog-gauge size [CURVES] [FOLDER]` | sizing, netlists, bench values and doc/sizing.md |
 | `fog-gauge sim BENCH [CORNER]` | runs benches/BENCH.sp on the schematic and prints its figures |
 | `fog-gauge devices NETLIST CELL` | lists the devices of a cell, repeated instances grouped |
-| `fog-gauge mc FOLDER SEED` | summarises the chain bench's mismatch samples in a signoff sim folder |
+| `fog-gauge mc FOLDER SEED` | summarises the recover_mc bench's mismatch samples in a signoff sim folder |
 | `fog-gauge noise FOLDER` | splits the noise_sources bench's difference noise into the mixer core's part and the rest |
 | `fog-gauge shares FOLDER` | every device's share of the noise_sources bench's difference noise at typical and at the noise corner |
 
@@ -154,9 +154,10 @@ On a fresh Debian machine with the EDA tools and the kit, these two commands do 
     make          # sizes from the sweep, builds the layouts and runs signoff run signoff/detector.toml
     make test     # unit tests, ending with "N passed, N failed"
     make budget   # CPU time of every bench run of the last sign-off run, and per time step
-    make mc       # the chain bench over 200 mismatch samples (MC_SAMPLES, MC_SEED), summary in char/chain_mc.md and doc/sizing.md
+    make mc       # recover_mc over 200 mismatch samples (MC_SAMPLES, MC_SEED), summary in char/mc.md and doc/sizing.md
     make noise-split  # the noise split that sizes the mixer tail and each device's share, in char/noise_split.csv, char/noise_shares.csv and doc/sizing.md
     make settling # the settling study, summary in char/settling.md and doc/settling.md
+    make settle-check # the outputs over recover's long step at typical, for reading settle_us by hand
 
 `bin/fog-gauge --help` lists the tool's commands. A test that fails on the committed design and is open in signoff/pending is named in tests/misses with its reason; make test prints it as a listed miss and does not count it, and fails once it passes, so that the list stays true.
 
@@ -174,9 +175,11 @@ The mixer tail is sized from these rows in doc/sizing.md. The quad's shot noise 
 
 ## Studies
 
-Two decks are run by hand and not by sign-off. `make wire-study` is the stand-in for the wire resistance that extraction leaves out (see Sign-off), and runs the mixer core, splitter and splitter band benches. `fog-gauge sim mixer_core_noise` prints the output noise of the mixer core through an ideal, noiseless two-pole 200 MHz filter, referred to a differential current, and shows that the filter of the plan passes more noise than gain recovery can take (see the design review).
+Some decks are run by hand and not by sign-off. `make wire-study` is the stand-in for the wire resistance that extraction leaves out (see Sign-off), and runs the mixer core, splitter and splitter band benches. `fog-gauge sim mixer_core_noise` prints the output noise of the mixer core through an ideal, noiseless two-pole 200 MHz filter, referred to a differential current, and shows that the filter of the plan passes more noise than gain recovery can take (see the design review).
 
 `make settling` runs benches/settling.sp on the extracted detector at the three corners and again at half the time step at typical, and writes the length of step after which each node stays within 0.05 % of its end value, and how far each bias line moves, to char/settling.md (`fog-gauge settling`). benches/buffer_step.sp steps the buffer bench's input and prints the same grid for the buffer's input and stages (`fog-gauge sim buffer_step`). doc/settling.md gives their runs of 2026-12-24: the reading settles in 80 to 115 ns, against the 30 ns of the plan, mostly because the input pair loads the filter, and halving the 20 ps time step moves it by 0.087 %.
+
+`make settle-check` runs benches/recover_wave.sp, the recover deck at 2 GHz and typical, and writes the outputs over its long step to recover_wave.txt in its run folder, from which doc/recovery.md reads the settling time by hand. benches/adc_seeds.tcl reruns the 6-bit recovery of one recover run over many seeds of the ADC model and a chosen number of samples a reading.
 
 ## Layout
 
@@ -212,6 +215,6 @@ Each fault is a patch in tests/faults/ that the sign-off command applies to a co
 
 | Patch | Must fail |
 |---|---|
-| mixer_outputs_short.patch | lvs |
+| mixer_outputs_short.patch | lvs, and spec:gain_recovery_point, the gain row at typical and 4 GHz, which reads nan because the reference difference falls under its floor |
 | trimmed_track_spacing.patch | drc |
 | doubled_tail_width.patch | spec:supply_current (rebuilt with fog-gauge size) |

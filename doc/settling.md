@@ -18,9 +18,9 @@ The run of 2026-12-24 (make settling on the redrawn buffer, capacitance-only ext
 
 The bias lines set nothing. Over the step vcm moves by at most 3 uV, vquad and vlower by at most 17 uV and the mixer tail line by at most 126 uV, at any corner.
 
-The mixer outputs have a slow tail after their two 0.8 ns poles. At typical they are still 0.39 % short of the end value at 40 ns and 0.06 % at 60 ns. The buffer adds more, and at slow_hot it rings: the reading is within 0.03 % at 50 ns, 1.6 % low at 60 ns and 1.2 % low at 70 ns, and settles at 115 ns. At typical it reads +0.013 % at 60 ns and -0.15 % at 70 ns. So the reading settles to 0.05 % in 80 to 115 ns, against the 30 ns of the plan, and the buffer's step response at slow_hot sets the longest length.
+The mixer outputs have a slow tail after their two 0.8 ns poles. At typical they are still 0.39 % short of the end value at 40 ns and 0.06 % at 60 ns. The buffer adds more, and at slow_hot it rings: the reading is within 0.03 % at 50 ns, 1.6 % low at 60 ns and 1.2 % low at 70 ns, and settles at 115 ns. At typical it reads +0.013 % at 60 ns and -0.15 % at 70 ns. So the reading settles to 0.05 % in 80 to 115 ns, against the 40 ns of the plan, and the buffer's step response at slow_hot sets the longest length.
 
-The benches keep their 60 ns steps. Lengthening them to 115 ns would take the law and chain transients to about 1.8 times their time points, which the CI budget does not hold (signoff/pending gives the numbers). The zero segment of the chain, flat and law benches is 10 ns rather than 20 ns, because the transient starts from the operating point at zero amplitude and nothing moves before the step.
+The recover benches take these lengths: 85 ns a step, or 115 ns below a supply of 3.1 V (doc/recovery.md). The law, flat and noise benches keep their 60 ns steps, because 115 ns would take them to about 1.8 times their time points, which the CI budget does not hold (signoff/pending gives the numbers). The zero segment of the flat and law benches is 10 ns rather than 20 ns, because the transient starts from the operating point at zero amplitude and nothing moves before the step.
 
 ## Where the tail comes from
 
@@ -28,7 +28,7 @@ benches/buffer_step.sp steps the mixer current of the buffer bench by 2 uA from 
 
 The npn13G2 model also heats itself (selft = 1). On the schematic at typical (fog-gauge sim settling of 2026-12-24) the mixer outputs settle in 65 ns and the reading in 80 ns, and with selft = 0 on every npn13G2 of the mixer and the splitter, in a copy of the netlists that is not committed, in 45 and 60 ns, with a 2 A2 step 4 % smaller. A further copy with the coupling network's base bias at 2 kohm rather than 10 kohm read the same tail, so the bias network does not set it.
 
-So 30 ns needs the buffer's input capacitance brought back to what the filter was sized for, which at the same noise needs the low-noise pre-amplifier that signoff/pending names, a faster stage 2 at slow_hot, and a step long enough for the HBTs' heating, about 20 ns of today's length.
+So 40 ns needs the buffer's input capacitance brought back to what the filter was sized for, which at the same noise needs the npn13G2 input pair of the plan, and a faster stage 2 at slow_hot. The HBTs' heating takes about 20 ns of that length, which is why the rule is 40 ns and not 30.
 
 ## Time step
 

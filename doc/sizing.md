@@ -86,7 +86,7 @@ make noise-split also writes every device's share of the difference noise at typ
 
 ## Trim range over mismatch samples
 
-make mc ran the chain bench on the schematic with the samples and seed below (char/chain_mc.md). The signed trim steps count down where TRIM<7> is high, and the range is 127 steps either way.
+make mc ran the chain bench on the schematic with the samples and seed below (char/mc.md). The signed trim steps count down where TRIM<7> is high, and the range is 127 steps either way.
 
 | Figure | Value |
 |---|---|
