@@ -46,15 +46,7 @@ proc seeds {root log samples count} {
     foreach value $first {
         set square [expr {$square + $value ** 2}]
     }
-    set limit ""
-    foreach row [dict get [project::limits $root] spec] {
-        if {[dict get $row figure] eq "recover.phase_error_6bit_deg"} {
-            set limit [dict get $row max]
-        }
-    }
-    if {$limit eq ""} {
-        error "the specification has no row on recover.phase_error_6bit_deg"
-    }
+    set limit [project::row_limit $root recover.phase_error_6bit_deg]
     return [list [expr {sqrt($square / $count)}] [over $worst $limit] [tcl::mathfunc::max {*}$worst]]
 }
 

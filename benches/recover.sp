@@ -21,15 +21,10 @@ recover: path gain and phase recovered from sixteen amplitude steps at one frequ
 tran $&tstep $&stop
 let reading = v(drvp) - v(drvn)
 let output = v(outp) - v(outn)
-meas tran zero_output find output at=0
-let largest = vecmax(abs(reading))
-if vecmax(abs(output)) > largest
-    let largest = vecmax(abs(output))
-end
-echo "max_output_v = $&largest"
 
 * long step at the drivers and the outputs, against the short step of 2 A2
 if long > 0
+    meas tran zero_output find output at=0
     let long_from = 16 * segment
     let end_from = stop - window
     let short_from = 6 * segment - window
@@ -74,5 +69,6 @@ quit
 .meas tran step_unit_a1 avg par('v(drvp)-v(drvn)') from={15*segment-window} to={15*segment}
 .meas tran step_unit_a2 avg par('v(drvp)-v(drvn)') from={16*segment-window} to={16*segment}
 .meas tran span_v param='step_double_a2-step_zero'
+.include "$ROOT/benches/recover_output.inc"
 
 .end

@@ -41,12 +41,6 @@ vamp amp 0 pwl(0 0
 .meas tran step_unit_a2 avg par('v(drvp)-v(drvn)') from={8*segment-window} to={8*segment}
 .meas tran span_v param='step_double_a2-step_zero'
 .meas tran input_offset_mv find par('1000*(v(xdut.filtp)-v(xdut.filtn))') at=0
-
-* largest reading at the drivers and the outputs
-.meas tran drive_high max par('v(drvp)-v(drvn)')
-.meas tran drive_low min par('v(drvp)-v(drvn)')
-.meas tran output_high max par('v(outp)-v(outn)')
-.meas tran output_low min par('v(outp)-v(outn)')
-.meas tran max_output_v param='max(max(abs(drive_high),abs(drive_low)),max(abs(output_high),abs(output_low)))'
+.include "$ROOT/benches/recover_output.inc"
 
 .end

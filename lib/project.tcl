@@ -10,10 +10,14 @@ proc project::spec {root} {
     return [toml::read [file join $root spec detector.toml]]
 }
 
+# The sign-off configuration with the locked limits that it includes
+proc project::config {root} {
+    return [toml::read_with_includes [file join $root signoff detector.toml] $root]
+}
+
 # The max of the sign-off row (not a mismatch row) that holds a figure
 proc project::row_limit {root figure} {
-    set config [toml::read [file join $root signoff detector.toml]]
-    foreach row [dict get $config spec] {
+    foreach row [dict get [project::config $root] spec] {
         if {[dict get $row figure] eq $figure && [dict exists $row max] && ![dict exists $row samples]} {
             return [dict get $row max]
         }

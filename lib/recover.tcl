@@ -7,11 +7,10 @@ namespace eval recover {}
 proc recover::config {spec} {
     set signal [dict get $spec signal]
     lassign [dict get $signal recover_gains] low high
-    lassign [dict get $signal phase_gains] first second
+    set first [lindex [dict get $signal phase_gains] 0]
     lassign [dict get $signal recover_phases_deg] phase_low phase_mid phase_high
     return [dict create \
         gains [dict create half $low double $high unit $first] \
-        first $first second $second \
         phases [dict create low $phase_low mid $phase_mid high $phase_high] \
         exponent [dict get $signal law_exponent] \
         floor [dict get $signal reference_floor_v]]
@@ -77,6 +76,9 @@ proc recover::phase_error {steps case true config} {
 # three gain errors and the mean of their squares, mode all adds the phase
 # errors, and adc (a dict of the ADC model) adds them after quantisation.
 proc recover::figures {steps config mode {adc {}}} {
+    if {$mode ni {gain all}} {
+        error "mode must be gain or all, got $mode"
+    }
     set figures {}
     set squares {}
     foreach case {half unit double} {
@@ -98,9 +100,6 @@ proc recover::figures {steps config mode {adc {}}} {
             lappend figures [list gain_sq_error_pct2 [expr {$sum / [llength $squares]}] ""]
         }
         return $figures
-    }
-    if {$mode ne "all"} {
-        error "mode must be gain or all, got $mode"
     }
 
     foreach case {low mid high} {

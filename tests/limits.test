@@ -63,4 +63,21 @@ test limits-corners {} {
     lsort $corners
 } {fast_cold slow_hot typical}
 
+# row limits from the project's rows and from the locked rows it includes
+foreach library {toml project} {
+    source [file join $root lib $library.tcl]
+}
+
+test row-limit-project {} {
+    project::row_limit $root noise.gain_sigma_pct
+} 0.5
+
+test row-limit-locked {} {
+    project::row_limit $root recover.phase_error_6bit_deg
+} 1.0
+
+test row-limit-missing {} {
+    list [catch {project::row_limit $root nokit.gain_db} message] $message
+} {1 {signoff/detector.toml: no row holds nokit.gain_db to a max}}
+
 tcltest::cleanupTests

@@ -236,7 +236,7 @@ test buffer-fingers {} {
     expr {$count <= 80 ? "at most 80" : "$count fingers"}
 } {at most 80}
 
-# whole detector, printed and held to the 140 of the plan's sizing rule 10
+# whole detector, printed and held to the 80 of the plan's sizing rule 10
 test detector-fingers {} {
     set total 0
     set cells {}
@@ -248,7 +248,7 @@ test detector-fingers {} {
         }
     }
     puts "MOS fingers in netlist/*.spice: $total ([join $cells {, }])"
-    expr {$total <= 140 ? "at most 140" : "$total fingers"}
-} {at most 140}
+    expr {$total <= 80 ? "at most 80" : "$total fingers"}
+} {at most 80}
 
 tcltest::cleanupTests
