@@ -1,6 +1,6 @@
 # fog-gauge
 
-fog-gauge sizes, lays out and signs off the self-mixing power detector that sits behind the DC-only self-test of a phased-array receiver on IHP SG13G2. The detector squares a 2 to 6 GHz test signal of 5 to 40 mV in a Gilbert mixer whose two ports are fed from the same input, so its DC output follows the input power. Path gain and phase are then recovered from a handful of DC readings of the housekeeping ADC.
+fog-gauge sizes, lays out and signs off the self-mixing power detector that sits behind the DC-only self-test of a phased-array receiver on IHP SG13G2. The detector squares a 2 to 6 GHz test signal of 5 to 40 mV differential peak at the pins (RFINP less RFINN) in a Gilbert mixer whose two ports are fed from the same input, so its DC output follows the input power. Path gain and phase are then recovered from a handful of DC readings of the housekeeping ADC.
 
 The detector is built from an input termination, an active splitter (LO copy gain about 0.15, RF copy about 1), the npn13G2 Gilbert mixer, a two-section RC filter, a MOS output buffer and a bias generator with enable. The tool is written in Tcl and runs under tclsh with tcllib.
 
@@ -83,7 +83,7 @@ The coupling network (coupling) takes each splitter copy into its mixer port thr
 | vquad, vlower | quad and lower-pair base lines |
 | vss | guard ring |
 
-The output buffer (buffer) takes the filtered mixer output, a few millivolts on a common mode of VDD - 0.25 V, to the ADC's range. It inverts, because the mixer's DC output falls as the signal grows, so a larger signal gives a larger reading. Stage 1 is a degenerated NMOS pair (1200 um by 2 um a side) whose loads also take the trim current, and stage 2 a smaller degenerated pair. Stage 4 is a linear transconductor: two flipped voltage followers hold stage 2's outputs across R_x, and cascoded NMOS mirrors copy that current into the loads, so its gain is 2 R_4 / R_x. Every resistor that carries the signal's DC current (loads, degenerations, R_x) is rsil, whose flicker noise stays near its thermal floor and whose ratios hold over temperature, so no stage tracks temperature. Each side ends in a flipped voltage follower with a level shift, which drives the output pole (127 kohm of rppd and a 0.25 pF cap_cmim, with the ADC's 1 pF about 1 MHz). Stages 1 and 2 take their currents from a 200 uA unit of the bias generator (port tail_buf). The stage-4 and level-shift currents come from a PMOS diode and an rppd across the supply, so they grow with VDD, because the stage-2 and stage-4 loads hang from it and the followers need more room at 3.63 V. The level shifts are bypassed with a cap_cmim, so they add no pole inside the followers' loops.
+The output buffer (buffer) takes the filtered mixer output, a few millivolts on a common mode of VDD - 0.25 V, to the ADC's +-0.5 V differential range, on a common mode that falls below the 1.2 V of the design table's ADC at slow_hot. It inverts, because the mixer's DC output falls as the signal grows, so a larger signal gives a larger reading. Stage 1 is a degenerated NMOS pair (1200 um by 2 um a side) whose loads also take the trim current, and stage 2 a smaller degenerated pair. Stage 4 is a linear transconductor: two flipped voltage followers hold stage 2's outputs across R_x, and cascoded NMOS mirrors copy that current into the loads, so its gain is 2 R_4 / R_x. Every resistor that carries the signal's DC current (loads, degenerations, R_x) is rsil, whose flicker noise stays near its thermal floor and whose ratios hold over temperature, so no stage tracks temperature. Each side ends in a flipped voltage follower with a level shift, which drives the output pole (127 kohm of rppd and a 0.25 pF cap_cmim, with the ADC's 1 pF about 1 MHz). Stages 1 and 2 take their currents from a 200 uA unit of the bias generator (port tail_buf). The stage-4 and level-shift currents come from a PMOS diode and an rppd across the supply, so they grow with VDD, because the stage-2 and stage-4 loads hang from it and the followers need more room at 3.63 V. The level shifts are bypassed with a cap_cmim, so they add no pole inside the followers' loops.
 
 | Port | Description |
 |---|---|

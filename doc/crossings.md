@@ -42,8 +42,9 @@ temperature and the rppd corner moves R, and at the three corners the two
 pull against each other, while at the crossings they add. The tails then
 leave their 25 % window and the VCM and quad lines, which take part of
 their drop from a copy of the reference, leave their 50 mV window at the
-cold crossing. The circuit is not mended yet. The case is listed in
-signoff/pending as fog-gauge:crossing:bias_reference, because at the hot
-crossing the detector with its buffer would come close to the 6 mA limit.
+cold crossing. The tails run highest at the hot crossing, and the whole
+detector fails the 6 mA supply row there. The circuit is not mended yet,
+and the case is listed in signoff/pending as
+fog-gauge:crossing:bias_reference.
 The expected mend is a reference whose current is the sum of the present
 one and a VGS / R current, which falls with temperature.

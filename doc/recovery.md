@@ -18,7 +18,7 @@ Each step holds its drive for one segment, and the reading is the 5 ns average o
 | 15, 16 | A1, A2 | off | path of gain 1 |
 | long step | 2 A2 for 2.5 us | off | settling, at 2 GHz only |
 
-A1 is 5 mV and A2 20 mV at the detector's input. The gains and phases come from the design table (spec/detector.toml), and fog-gauge size writes them into benches/sizes.inc.
+A1 is 5 mV and A2 20 mV differential peak at the pins (RFINP less RFINN). The gains and phases come from the design table (spec/detector.toml), and fog-gauge size writes them into benches/sizes.inc.
 
 A segment is 85 ns, or 115 ns when the supply is below 3.1 V. These are the lengths after which the settling study found the reading within 0.05 % of a 2 A2 step (85, 115 and 80 ns at typical, slow_hot and fast_cold, doc/settling.md), and the deck can tell the corner only by its supply. The time step is 20 ps at 4 and 6 GHz and 40 ps at 2 GHz, which gives 2 GHz the same points a period as 4 GHz. recover_mc runs steps 1 to 6 and 15 and 16 at 4 GHz.
 
