@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := mixer_core splitter bias filter buffer termination coupling detector
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist sizes layout signoff test packages wire-study mc noise-split budget settling settle-check clean
+.PHONY: all netlist sizes layout signoff test tie-check packages wire-study mc noise-split budget settling settle-check clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -65,6 +65,13 @@ signoff: packages netlist layout
 
 test: packages
 	tclsh tests/all.tcl
+
+# Kit rule LU.b on every part of each cell's N+Activ, which the kit's deck
+# in sign-off does not measure (signoff/pending)
+tie-check: layout
+	@status=0; for cell in $(CELLS); do \
+	    $(PYTHON_EXE) layout/rules/tie_reach.py build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 # CPU time of every bench run of the last sign-off run
 budget:

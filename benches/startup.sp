@@ -14,11 +14,13 @@ vsourcen sourcen 0 0
 
 * With EN low the tails are off and the HBT emitters float, which stalls
 * the trapezoidal integrator on the edges, so the bench uses gear with a
-* tighter relative tolerance. With the redrawn buffer the slow_hot run with
-* the 100 us ramp still stopped at the rising EN edge (time step too small
-* in an npn13G2) until gmin went from 1e-12 to 1e-10 S. KLU then runs the
-* six runs in 114 CPU s against 844 s on the sparse solver.
-.option method=gear reltol=1e-4 gmin=1e-10 klu
+* tighter relative tolerance. Both slow_hot runs stop at the rising EN edge
+* (time step too small in a quad npn13G2) with gmin at 1e-10 S and reach
+* their end at 1e-9 S, where the other four runs read their supply current
+* within 0.002 % and vce_max_v within 0.6 mV of their values at 1e-10 S
+* (runs of 2026-12-25). KLU runs the bench about seven times as fast as the sparse
+* solver (114 against 844 CPU s on 2026-12-24).
+.option method=gear reltol=1e-4 gmin=1e-9 klu
 
 * A 50 ns print step keeps the 100 us ramp short of a long run.
 .tran 50n {t_end}

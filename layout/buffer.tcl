@@ -54,6 +54,8 @@ set channel_margin 0.6
 set spine_pitch 0.8
 set spine_margin 3.0
 set row_reach 45.0
+# widest row of the trim DAC
+set dac_width 340.0
 set row_ratio 0.5
 set resistor_pitch {rsil 1.5 rppd 3.0}
 set resistor_margin 2.5
@@ -361,7 +363,7 @@ if {[llength [unpaired $caps]]} {
 lappend rows [dict create name caps kind caps centre {} pairs [left_pairs $caps]]
 mos_row switches $switches {}
 
-# Trim DAC: the reference on the line and the units out from it, the
+# Trim DAC: the reference in the middle and the units out from it, the
 # widest nearest, alternately right and left.
 set unit [mos [lindex $units 0]]
 foreach name $units {
@@ -386,7 +388,27 @@ foreach item $by_width {
         set left_units [linsert $left_units 0 [lindex $item 1]]
     }
 }
-mos_row dac [concat $left_units $reference $right_units] {}
+# Kit rule LU.b keeps the fingers short (the design table's
+# trim_finger_max_um), so the DAC folds into rows no wider than dac_width,
+# in that order.
+set dac_rows {}
+set dac_names {}
+set width 0.0
+foreach name [concat $left_units $reference $right_units] {
+    set span [expr {2 * [mos_half [entry $name]]}]
+    if {[llength $dac_names] && $width + $device_gap + $span > $dac_width} {
+        lappend dac_rows $dac_names
+        set dac_names {}
+    }
+    set width [expr {[llength $dac_names] ? $width + $device_gap + $span : $span}]
+    lappend dac_names $name
+}
+lappend dac_rows $dac_names
+set dac_index 0
+foreach names $dac_rows {
+    mos_row dac$dac_index $names {}
+    incr dac_index
+}
 
 # every device of the netlist in exactly one row
 set placed {}

@@ -1,5 +1,4 @@
-# Output buffer: two degenerated stages, a transconductor of flipped
-# followers, output followers with the output poles, and the trim DAC
+# Output buffer: sizing and netlist
 
 namespace eval buffer {}
 
@@ -48,6 +47,10 @@ proc buffer::design {spec kit} {
         dict set design $name [bias::count $table [list buffer $name]]
     }
     dict set design trim_width_loss [size::positive $table {buffer trim_width_loss_um}]
+    dict set design trim_finger_max [size::positive $table {buffer trim_finger_max_um}]
+    if {[dict get $design trim_finger_max] <= [dict get $design trim_width_loss]} {
+        error "design table: buffer.trim_finger_max_um must exceed buffer.trim_width_loss_um"
+    }
     foreach {name model} [buffer::materials] {
         dict set design $name [buffer::resistor $kit $table $model [size::positive $table [list buffer ${name}_ohm]]]
     }
@@ -99,7 +102,8 @@ proc buffer::design {spec kit} {
     set unit_ratio [expr {[buffer::width_over_length [dict get $design trim_unit] 1] / [buffer::width_over_length [dict get $design trim_diode] 1]}]
     lappend steps [list 8 "Trim unit" "I_u = (VDD - V_SG - V_GS) / R_b x (W/L)_u / (W/L)_d" \
         [list R_b "[format %.1f [expr {$reference / 1e3}]] kohm" "(W/L)_u / (W/L)_d" [format %.4g $unit_ratio]] \
-        [list "DAC" "TRIM<4:0> binary (1 to 16 units, each one device), TRIM<6:5> as three segments of 32 units, TRIM<7> the sign" "units" 127]]
+        [list "DAC" "TRIM<4:0> binary (1 to 16 units, each one device), TRIM<6:5> as three segments of 32 units, TRIM<7> the sign" "units" 127 \
+            "fingers" "no wider than [format %g [dict get $design trim_finger_max]] um"]]
     dict set design steps $steps
     return $design
 }
@@ -130,13 +134,22 @@ proc buffer::cap_line {name nodes side} {
 }
 
 # A trim device of count units is one instance. The kit's devices lose a
-# fixed width at their edges, so a group is drawn count times the unit's
-# effective width plus one loss, or its units would run 7 % strong.
+# fixed width at the edges of each finger, so a group is drawn count times
+# the unit's effective width plus one loss a finger, or its units would run
+# 7 % strong.
 proc buffer::trim_device {name drain design count} {
     set unit [dict get $design trim_unit]
+    set effective [expr {$count * ([dict get $unit w] - [dict get $design trim_width_loss])}]
+    return [buffer::trim_line $name [list $drain tn vss vss] $design $effective [dict get $unit l]]
+}
+
+# A trim unit or the reference diode: its effective width in as few fingers
+# as keep each no wider than trim_finger_max, every finger on the 5 nm grid
+proc buffer::trim_line {name nodes design effective length} {
     set loss [dict get $design trim_width_loss]
-    set width [expr {round(($count * ([dict get $unit w] - $loss) + $loss) * 100.0) / 100.0}]
-    return [bias::mos_line $name [list $drain tn vss vss] sg13_hv_nmos [dict replace $unit w $width]]
+    set fingers [expr {max(1, int(ceil($effective / ([dict get $design trim_finger_max] - $loss) - 1e-9)))}]
+    set finger [expr {round(($effective / $fingers + $loss) * 200.0) / 200.0}]
+    return [bias::mos_line $name $nodes sg13_hv_nmos [dict create w $finger l $length] $fingers]
 }
 
 # A degenerated NMOS pair with rsil loads on s<index>p and s<index>n. Stage
@@ -236,7 +249,8 @@ proc buffer::netlist {design generator} {
     lappend lines [bias::mos_line xtp {tp tp vdd vdd} $p [dict get $design trim_pmos]]
     lappend lines {*}[buffer::resistor_lines xrb {tp tr} [dict get $design trim_reference]]
     lappend lines [bias::mos_line xts {tr en tn vss} $n [dict get $design switch_nmos]]
-    lappend lines [bias::mos_line xtn {tn tn vss vss} $n [dict get $design trim_diode]]
+    set diode [dict get $design trim_diode]
+    lappend lines [buffer::trim_line xtn {tn tn vss vss} $design [expr {[dict get $diode w] - [dict get $design trim_width_loss]}] [dict get $diode l]]
     lappend lines [bias::mos_line xtoff {tn enb vss vss} $n [dict get $design switch_nmos]]
 
     lappend lines "" "* trim DAC, binary groups"

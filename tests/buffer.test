@@ -39,8 +39,9 @@ test segment-unknown {} {
     catch {buffer::segment_paths 4}
 } 1
 
-# 127 units in eight devices of summed effective width: 1, 2, 4, 8 and 16
-# in the binary groups and 32 in each segment, and no m= on any line
+# 127 units in eight devices of summed effective width, one loss off each
+# finger: 1, 2, 4, 8 and 16 in the binary groups and 32 in each segment,
+# and no m= on any line
 test netlist-units {} {
     set design [buffer::design $spec $kit]
     set path [file join $root build test-buffer buffer.spice]
@@ -51,7 +52,8 @@ test netlist-units {} {
     set counts {}
     foreach instance [dict get $cell instances] {
         if {[regexp {^x[uv][0-9]+$} [dict get $instance name]]} {
-            lappend counts [expr {([dict get $instance params w] * 1e6 - $loss) / ($unit - $loss)}]
+            set fingers [dict get $instance params ng]
+            lappend counts [expr {([dict get $instance params w] * 1e6 - $fingers * $loss) / ($unit - $loss)}]
         }
     }
     set handle [open $path r]
@@ -59,6 +61,49 @@ test netlist-units {} {
     close $handle
     list [lsort -integer [lmap count $counts {expr {round($count)}}]] [format %.1f [tcl::mathop::+ {*}$counts]] [regexp -nocase {\sm\s*=} $text] [lrange [dict get $cell ports] 0 9]
 } {{1 2 4 8 16 32 32 32} 127.0 0 {vdd vss en tail_buf inp inn drvp drvn outp outn}}
+
+# No finger of a trim unit or of the reference is wider than the design
+# table's 32 um, and each takes as few fingers as that allows: the 32-unit
+# segments four, the 16-unit group and the reference two.
+test netlist-trim-fingers {} {
+    set design [buffer::design $spec $kit]
+    set path [file join $root build test-buffer buffer.spice]
+    project::write $path [buffer::netlist $design test]
+    set result {}
+    foreach instance [dict get [netlist::read_subckt $path buffer] instances] {
+        if {[regexp {^x([uv][0-9]+|tn)$} [dict get $instance name]]} {
+            set params [dict get $instance params]
+            set finger [expr {[dict get $params w] * 1e6 / [dict get $params ng]}]
+            lappend result [list [dict get $instance name] [expr {int([dict get $params ng])}] [expr {$finger <= 32.0}]]
+        }
+    }
+    set result
+} {{xtn 2 1} {xu0 1 1} {xu1 1 1} {xu2 1 1} {xu3 1 1} {xu4 2 1} {xv1 4 1} {xv2 4 1} {xv3 4 1}}
+
+# A finger just inside the widest stays one; just past it takes two, each
+# keeping the effective width with a loss of its own.
+proc trim_line_params {effective} {
+    set design [dict create trim_width_loss 0.285 trim_finger_max 32.0]
+    set line [buffer::trim_line xq {d g vss vss} $design $effective 40]
+    regexp {w=([0-9.]+)u l=40u ng=([0-9]+)$} $line -> width fingers
+    list $width $fingers
+}
+test trim-line-just-inside {} {
+    trim_line_params 31.715
+} {32 1}
+test trim-line-just-past {} {
+    trim_line_params 31.72
+} {32.29 2}
+
+test design-missing-finger-max {} {
+    set broken [dict remove [dict get $spec buffer] trim_finger_max_um]
+    list [catch {buffer::design [dict replace $spec buffer $broken] $kit} message] $message
+} {1 {design table: buffer.trim_finger_max_um is missing}}
+
+test design-finger-max-under-loss {} {
+    set table [dict replace $spec buffer [dict replace [dict get $spec buffer] trim_finger_max_um 0.2]]
+    list [catch {buffer::design $table $kit} message] $message
+} {1 {design table: buffer.trim_finger_max_um must exceed buffer.trim_width_loss_um}}
 
 # every resistor that carries the signal's DC current is rsil
 test signal-resistors-rsil {} {

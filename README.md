@@ -95,9 +95,9 @@ The output buffer (buffer) takes the filtered mixer output, a few millivolts on 
 | outp, outn | outputs to the ADC |
 | trim0 to trim7 | TRIM<7:0>, 3.3 V CMOS |
 
-The offset trim DAC sinks a current from one load of stage 1. TRIM<7> chooses the side (high lowers the reading) and TRIM<6:0> the number of unit currents: TRIM<4:0> switch binary groups of 1, 2, 4, 8 and 16 units, and TRIM<6:5> switch three segments of 32 units through NMOS switch networks, so that the upper bits count as a thermometer. Each group and segment is one sg13_hv_nmos of l = 40 um, mirrored from a reference of (VDD - V_SG - V_GS) / R. A device loses about 0.285 um of width at its edges in the kit's model, so a group of n units is drawn n (4 - 0.285) + 0.285 um wide, and without that a segment ran 7.5 % strong and its carry step was 1.34 times the mean.
+The offset trim DAC sinks a current from one load of stage 1. TRIM<7> chooses the side (high lowers the reading) and TRIM<6:0> the number of unit currents: TRIM<4:0> switch binary groups of 1, 2, 4, 8 and 16 units, and TRIM<6:5> switch three segments of 32 units through NMOS switch networks, so that the upper bits count as a thermometer. Each group and segment is one sg13_hv_nmos of l = 40 um, mirrored from a reference of (VDD - V_SG - V_GS) / R. A device loses about 0.285 um of width at the edges of each finger in the kit's model, so a group of n units in f fingers is drawn n (4 - 0.285) + 0.285 f um wide, and without that a segment ran 7.5 % strong and its carry step was 1.34 times the mean. In DC runs of 2026-12-25 a segment in four fingers carried 31.90 to 32.01 times the current of the one-unit group (tt, ss and ff, V_GS of 0.8 and 1.0 V).
 
-The buffer's gain sets two margins at once. The span at 2 A2 must stay at least 0.3 V, and the zero reading, which the trim search leaves within about half a unit step of -0.45 V, must stay inside -0.45 +- 0.05 V, which also keeps max_output_v under 0.5 V. A higher gain widens the span and the step together. The redrawn buffer's gain is 146, 165 and 115 at typical, slow_hot and fast_cold (buffer bench). On the recover bench after extraction (sign-off run of 2026-12-24) the span reads 0.357 to 0.385 V at typical, 0.410 to 0.440 V at slow_hot and 0.295 to 0.317 V at fast_cold, so fast_cold at 2 GHz misses the 0.3 V by 4.5 mV (open in signoff/pending). In the 40 mismatch samples of recover_mc it reads 0.338 V at least, with zero readings from -0.489 to -0.413 V.
+The buffer's gain sets two margins at once. The span at 2 A2 must stay at least 0.3 V, and the zero reading, which the trim search leaves within about half a unit step of -0.45 V, must stay inside -0.45 +- 0.05 V, which also keeps max_output_v under 0.5 V. A higher gain widens the span and the step together. The redrawn buffer's gain is 146, 165 and 115 at typical, slow_hot and fast_cold (buffer bench). On the recover bench after extraction (sign-off run of 2026-12-24) the span reads 0.357 to 0.385 V at typical, 0.410 to 0.440 V at slow_hot and 0.295 to 0.317 V at fast_cold, so fast_cold at 2 GHz misses the 0.3 V by 4.5 mV (open in signoff/pending). In the 40 mismatch samples of recover_mc it read 0.338 V at least, with zero readings from -0.489 to -0.413 V, and in those of the sign-off run of 2026-12-25, after the trim DAC took short fingers, 0.327 V at least, with zero readings from -0.487 to -0.414 V (doc/recovery.md).
 
 The trim search (benches/trim_search.inc) is an ngspice control script that a bench includes before its own .control block. It finds the code by successive approximation on operating points at zero amplitude, setting the trim sources with alter, so the run keeps its mismatch sample. The sign comes first, then the seven magnitude bits, and a last comparison with the next code up keeps whichever reading is nearer -0.45 V. It prints trim_code and zero_v, and prints zero_v as failed when the search ends at the end of the range. Its operating points run on the sparse solver, straight into gmin stepping (noopiter), and it leaves KLU set for the bench's transients, which run about four times as fast on it. KLU alone failed the operating point of some extracted mismatch samples, and a gmin of 1e-10 S rather than 1e-12 brought all 40 samples and the three corners of the chain bench through (signoff sim of 2026-12-24: 43 runs, 3109 CPU s in all, every chain row met). Its tests run it on an ideal buffer with offsets just inside and outside the range on both signs and on a code boundary.
 
@@ -119,7 +119,7 @@ The detector (detector) holds every block above in one layout, wired as netlist/
 
 Its testbenches instantiate it as xdut, feed it from {vdd}, drive it from a 100 ohm source through 100 pF coupling caps and load each output with the ADC's 1 pF (benches/detector.inc). benches/dc.sp prints the supply current, the output common mode and the mixer outputs' common mode and drop at the operating point, then lowers EN and prints the power-down current 10 us later. benches/match.sp prints s11_db, the worst differential reflection to 100 ohm from 2 to 6 GHz. benches/flat.sp runs the trim search and then one transient at each of 2, 3, 4, 5 and 6 GHz, zero and 20 mV, with a 40 mV segment at 4 GHz. It prints the offset-corrected reading at each frequency and the largest 60 ns average of the supply current, and its post step (benches/flatness.tcl) gives flatness_db as 20 log10 of the largest over the smallest reading. benches/law.sp steps eight amplitudes from 2.5 to 48 mV at 4 GHz after the trim search, and its post step (benches/law.tcl) fits the exponent n over 5 to 40 mV and gives the deviation at 40 mV from n = 2, with the scale of k A^2 fitted through the origin to the readings at 2.5 and 5 mV. The bench also prints the core's conversion (the mixer outputs at 2.5, 5 and 40 mV less the zero reading, as conversion_2500uv_mv, conversion_5mv_mv and conversion_40mv_mv), so the law of the core can be told apart from that of the buffer. benches/startup.sp ramps VDD from zero in 1 us and in 100 us, then lowers and raises EN. Every one of them prints vce_max_v.
 
-After extraction (signoff runs of 2026-12-23, with the rsil mixer loads and the three-stage buffer) the detector drew at most 5.15 mA without input and 5.16 mA with 40 mV, matched 100 ohm to -22.4 dB, was flat to 0.63 dB from 2 to 6 GHz, drew 0.11 uA with EN low, and kept every HBT at or under 1.41 V in the dc, match, flat and law benches. With the redrawn buffer the dc bench after extraction reads 5.23, 5.41 and 5.68 mA at typical, slow_hot and fast_cold (the buffer takes about 0.5 mA more). The mixer outputs sit at 3.058, 2.573 and 3.465 V at typical, slow_hot and fast_cold (drops of 0.242, 0.397 and 0.165 V). The three-stage buffer expanded by about 5 % at its swing at fast_cold, so the law deviated from n = 2 (scale from the 2.5 and 5 mV readings) by -0.75, -1.01 and +4.32 % at typical, slow_hot and fast_cold. The redrawn buffer is linear to 0.02 to 0.03 % of its range, and after extraction the detector deviates by -0.67, -0.10 and -0.81 % (CI run of 2026-12-24 on two cores), on the schematic (fog-gauge sim law of 2026-12-23) by -0.45, +0.09 and -0.65 %, while the core alone deviates by -0.66, -0.42 and -0.92 % on the conversion figures, so the core now sets the law and the buffer adds +0.15 to +0.5 %. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. Every start-up run reaches its end, the slow_hot run with the 100 us ramp included, which with the redrawn buffer needs gmin at 1e-10 S rather than 1e-12 (benches/startup.sp). The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
+After extraction (signoff runs of 2026-12-23, with the rsil mixer loads and the three-stage buffer) the detector drew at most 5.15 mA without input and 5.16 mA with 40 mV, matched 100 ohm to -22.4 dB, was flat to 0.63 dB from 2 to 6 GHz, drew 0.11 uA with EN low, and kept every HBT at or under 1.41 V in the dc, match, flat and law benches. With the redrawn buffer the dc bench after extraction reads 5.23, 5.41 and 5.68 mA at typical, slow_hot and fast_cold (the buffer takes about 0.5 mA more). The mixer outputs sit at 3.058, 2.573 and 3.465 V at typical, slow_hot and fast_cold (drops of 0.242, 0.397 and 0.165 V). The three-stage buffer expanded by about 5 % at its swing at fast_cold, so the law deviated from n = 2 (scale from the 2.5 and 5 mV readings) by -0.75, -1.01 and +4.32 % at typical, slow_hot and fast_cold. The redrawn buffer is linear to 0.02 to 0.03 % of its range, and after extraction the detector deviates by -0.67, -0.10 and -0.81 % (CI run of 2026-12-24 on two cores), on the schematic (fog-gauge sim law of 2026-12-23) by -0.45, +0.09 and -0.65 %, while the core alone deviates by -0.66, -0.42 and -0.92 % on the conversion figures, so the core now sets the law and the buffer adds +0.15 to +0.5 %. The 1 us ramp of the startup bench takes the splitter HBTs to 3.35 V, because VCM charges the source's coupling caps slowly. Every start-up run reaches its end with gmin at 1e-9 S, where at 1e-10 S both slow_hot runs stop at the rising EN edge (benches/startup.sp). The benches see the detector's capacitance only, because they took about 45 times longer on its rc extraction. The splitter's RF zero was tuned for the 50 fF load of its own benches, and the real mixer load is lighter.
 
 Every item of the specification that is not built or met yet is listed in signoff/pending, which CI prints.
 
@@ -147,6 +147,8 @@ Every bench ends its log with ngspice's statistics (`.option acct`, or `rusage a
 
 Magic extracts no resistance in the wires to an npn13G2, so the extracted mixer core and splitter carry the capacitance of that wiring and the resistance of the other wires only. This is open in signoff/pending. As a stand-in, `make wire-study` puts 20.6 ohm in series with every collector and emitter of the schematic (200 squares of metal4 at its highest sheet resistance, longer than any track of either cell) and runs both cells' benches at every corner.
 
+The drc check runs the kit's KLayout deck, whose latch-up rule LU.b passes an N+Activ shape when any part of it lies within 20 um of a pSD-PWell tie, so the rest of the shape is not measured. `make tie-check` stands in: layout/rules/tie_reach.py measures every part of the N+Activ in PWell of each cell against the kit's LU_b value and fails on any part farther away, or on a GDS, cell or rule value that it cannot read. .ci/run runs it after the unit tests, and the row stays open in signoff/pending because sign-off itself does not judge it.
+
 ## Use
 
 On a fresh Debian machine with the EDA tools and the kit, these two commands do all the set-up: each first installs the packages it uses that are missing (tcl, tcllib, patch and git, through apt-get, with sudo when not root).
@@ -154,6 +156,7 @@ On a fresh Debian machine with the EDA tools and the kit, these two commands do 
     make          # sizes from the sweep, builds the layouts and runs signoff run signoff/detector.toml
     make test     # unit tests, ending with "N passed, N failed"
     make budget   # CPU time of every bench run of the last sign-off run, and per time step
+    make tie-check  # kit rule LU.b on every part of each cell's N+Activ (layout/rules/tie_reach.py)
     make mc       # recover_mc over 200 mismatch samples (MC_SAMPLES, MC_SEED), summary in char/mc.md and doc/sizing.md
     make noise-split  # the noise split that sizes the mixer tail and each device's share, in char/noise_split.csv, char/noise_shares.csv and doc/sizing.md
     make settling # the settling study, summary in char/settling.md and doc/settling.md
@@ -201,7 +204,7 @@ The bias generator stacks three MOS rows and a resistor row, each between two ro
 
 The filter is mirror-symmetric about its centre line. Its two rsil loads and two rppd series resistors sit in one p+ ring, each load standing on its series resistor with the two load heads meeting on a vdd bar across the centre, and each side's caps form a column beyond a routing channel.
 
-The buffer stacks its MOS devices in rows, tallest fingers first, with the rsil and the rppd resistors in rows of their own and the caps below. The p and n halves of the signal path are mirror images about the centre line, and the devices that both sides share (bias, tails, R_x and the trim reference) sit on it. The trim DAC is one row, the reference diode on the centre line and the groups and segments out from it, widest nearest. The script finds the p and n twins from the nets and places what the netlist holds, so a change of sizing needs a rebuild but no edit. The input pair's 400 um fingers make the cell tall, 386 um by 1172 um.
+The buffer stacks its MOS devices in rows, tallest fingers first, with the rsil and the rppd resistors in rows of their own and the caps below. The p and n halves of the signal path are mirror images about the centre line, and the devices that both sides share (bias, tails, R_x and the trim reference) sit on it. The trim DAC's units and reference are 40 um long, and kit rule LU.b, which puts every part of the N+Activ within 20 um of a pSD tie, allows a finger at most 36 um wide, because a DAC row's tap ring stands 2.4 um above and 1.6 um below its widest fingers, so the design table holds their fingers to 32 um: each 32-unit segment takes four fingers and the 16-unit group and the reference two. The DAC's devices are ordered with the reference diode in the middle and the groups and segments out from it, widest nearest, and that order folds into rows no wider than 340 um, three today. The script finds the p and n twins from the nets and places what the netlist holds, so a change of sizing needs a rebuild but no edit. The input pair's 400 um fingers make the cell tall, 334 um by 1161 um.
 
 The detector's top cell reads the other cells from their GDS and stacks the RF path in one column on the centre line. The termination sits at the top edge, where rfinp and rfinn come in, and below it follow the splitter, the coupling network, the mixer core, the filter and the buffer, whose outputs leave at the bottom edge. The termination is turned over and the splitter flipped, so every cell has its p side left of the line and the n side is wired as the mirror image of the p side. The bias generator stands right of the column. Its lines drop to metal4 lanes in the channel between and cross the gaps between cells on metal3 or metal5. The vdd and vss trunks are 6 um TopMetal2 over the bias spines, with wide straps into the buffer.
 

@@ -69,7 +69,7 @@ The sign-off run of 2026-12-24 (make signoff on eight cores, the detector extrac
 
 The gain row (2 %) and the phase row (1.5 degrees) are met everywhere, at worst 0.430 % (fast_cold, 6 GHz, true gain 0.5) and 0.791 degree (fast_cold, 4 GHz, 45 degrees). The span misses its 0.3 V at fast_cold and 2 GHz by 4.5 mV, which stays open in signoff/pending. max_output_v equals the magnitude of the zero reading at every point, because the 2 A2 reading lies nearer zero than the zero reading itself.
 
-The 6-bit phase misses its 1 degree stretch row at five of the nine points. The phase error of the detector alone is at most 0.79 degree, and the dither leaves each reading about 0.29 mV rms from its mean after 1000 samples. On the typical run at 4 GHz, 50 seeds of the ADC model (benches/adc_seeds.tcl) gave 0.956 degree rms at the 45 degree step and 15 seeds past 1 degree. With 16,000 samples a reading, every seed stayed under 1 degree (0.952 at worst).
+In that run the 6-bit phase missed its 1 degree stretch row at five of the nine points. The phase error of the detector alone is at most 0.79 degree, and the dither leaves each reading about 0.29 mV rms from its mean after 1000 samples. On the typical run at 4 GHz, 50 seeds of the ADC model (benches/adc_seeds.tcl) gave 0.956 degree rms at the 45 degree step and 15 seeds past 1 degree. With 16,000 samples a reading, every seed stayed under 1 degree (0.952 at worst).
 
 The long step at 2 GHz read:
 
@@ -93,6 +93,8 @@ The 40 mismatch samples of recover_mc (typical, 4 GHz, same run) met every row:
 | span_v | 0.338 | 0.399 | 0.368 | 0.015 |
 | max_output_v | 0.413 | 0.489 | 0.450 | 0.023 |
 | vce_max_v | 1.264 | 1.287 | 1.274 | 0.006 |
+
+The sign-off run of 2026-12-25 (make signoff on eight cores), with the trim DAC's units and reference in fingers of at most 32 um, read every figure of the first table within 0.004 of the values above but the 6-bit phase, which read 1.192, 1.260 and 0.568 degree at typical and 2, 4 and 6 GHz, 0.480, 0.646 and 0.890 at slow_hot and 0.705, 1.429 and 1.204 at fast_cold, a miss at four points (signoff/pending). On the long step it read settle_us 0.797, 0.915 and 0.697 us and short_step_error_pct 0.025, 0.044 and 0.038. Each finger of the DAC is a device of its own in the extraction, so that run's 40 mismatch samples are others; they met every row, with span_v from 0.327 to 0.393 V, zero_v from -0.4874 to -0.4141 V and max_output_v from 0.414 to 0.487 V.
 
 These are the transient errors of a noiseless simulation. The circuit noise of the readings is computed apart by the noise bench, and it is the larger error (the Noise section of the README).
 

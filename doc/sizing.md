@@ -30,7 +30,7 @@ The mixer core, the active splitter and the bias generator are sized by the rule
 | 5 | Filter poles | s^2 R_L C1 R2 C2 + s (R_L C1 + R2 C2 + R_L C2) + 1 = 0 | loading = R_L C2 = 2.083 ns | f_1 = 43 MHz, f_2 = 709 MHz, ripple at 4 GHz = 54.4 dB down |
 | 5 | Output pole | R_o = 1 / (2 pi f_o (C_o + C_adc)) | f_o = 1 MHz, C_o = cap_cmim 12.86 um, 0.25 pF, C_adc = 1 pF | R_o = 25 x (w = 2.0 um, l = 39.02 um), 127.3 kohm, 1 % settling = 0.73 us |
 | 5 | Buffer stages | A1 = R_1 / (R_s1 + n V_T / (I_t1 / 2)), A2 = R_2 / (R_s2 + n V_T / (I_t2 / 2)), A4 = 2 R_4 / R_x | I_t1 = 600 uA, I_t2 = 300 uA, n = 1.35, R_1 = 1.12 kohm, R_s1 = 200 ohm, R_2 = 4.7 kohm, R_s2 = 250 ohm, R_4 = 8.5 kohm, R_x = 1000 ohm | A1 = 3.54, A2 = 9.74, A4 = 17.00, A1 A2 A4 = 586, drops at 27 C = 0.34 V, 0.71 V |
-| 8 | Trim unit | I_u = (VDD - V_SG - V_GS) / R_b x (W/L)_u / (W/L)_d | R_b = 72.0 kohm, (W/L)_u / (W/L)_d = 0.07143 | DAC = TRIM<4:0> binary (1 to 16 units, each one device), TRIM<6:5> as three segments of 32 units, TRIM<7> the sign, units = 127 |
+| 8 | Trim unit | I_u = (VDD - V_SG - V_GS) / R_b x (W/L)_u / (W/L)_d | R_b = 72.0 kohm, (W/L)_u / (W/L)_d = 0.07143 | DAC = TRIM<4:0> binary (1 to 16 units, each one device), TRIM<6:5> as three segments of 32 units, TRIM<7> the sign, units = 127, fingers = no wider than 32 um |
 | 6 | Input termination | R_T = 50 ohm a side, C_CM = 1 / (2 pi f_low X_CM) | R_T = 50 ohm, w = 10.0 um, f_low = 2 GHz | rppd = w = 10.0 um, l = 1.65 um, 49.9 ohm, C_CM = 3 x cap_cmim 29.76 um, 4.00 pF, X_CM = 19.9 ohm at 2 GHz |
 | - | Coupling network | C_C = C_in (1 - L) / L, R_B = 1 / (2 pi k f_low C_C) | C_in = 40 fF, L = 0.08, k = 0.02 | C_C = 1 x cap_cmim 17.46 um, 460 fF, R_B = 1 x rppd w = 1.0 um, l = 33.19 um, 8648 ohm, high-pass corner = 40.0 MHz |
 
