@@ -8,14 +8,20 @@ file delete -force $scratch
 file mkdir $scratch
 exec $python [file join $root tests cases tie_reach draw.py] $scratch
 
-# exit status and the last line of layout/rules/tie_reach.py on a case
-proc reach {args} {
+# exit status and output of layout/rules/tie_reach.py, with the scratch
+# folder taken out of the paths
+proc run_check {args} {
     set status [catch {exec $::python [file join $::root layout rules tie_reach.py] {*}$args 2>@1} output]
     if {$status} {
         set status [lindex $::errorCode 2]
         regsub {\nchild process exited abnormally$} $output "" output
     }
-    list $status [lindex [split [string map [list $::scratch/ ""] $output] \n] end]
+    list $status [string map [list $::scratch/ ""] $output]
+}
+# exit status and last line
+proc reach {args} {
+    lassign [run_check {*}$args] status output
+    list $status [lindex [split $output \n] end]
 }
 proc case {name} {
     reach [file join $::scratch $name.gds] case
@@ -31,8 +37,7 @@ test tie-reach-past {} {
 } {1 {tie_reach: case: 1 N+Activ shapes, 1 parts too far}}
 
 test tie-reach-past-where {} {
-    set status [catch {exec $python [file join $root layout rules tie_reach.py] [file join $scratch past.gds] case} output]
-    regexp {in \(20\.000, -2\.000; 20\.005, 2\.000\)} $output
+    regexp {in \(20\.000, -2\.000; 20\.005, 2\.000\)} [lindex [run_check [file join $scratch past.gds] case] 1]
 } 1
 
 test tie-reach-no-tie {} {

@@ -69,7 +69,7 @@ def main(argv):
     digisub = region(DIGISUB)
     chip = db.Region(top.bbox())
     pwell = chip - region(PWELL_BLOCK) - region(NWELL) - (digisub - digisub.sized(-1))
-    n_activ = (activ - (psd + region(NSD_BLOCK))) & pwell
+    n_activ = ((activ - (psd + region(NSD_BLOCK))) & pwell).merged()
     ties = (activ & psd) & pwell
     reach = int(round(limit / layout.dbu))
     far = (n_activ - ties.sized(reach)).merged()
@@ -83,7 +83,7 @@ def main(argv):
         print("tie_reach: %s: N+Activ farther than %g um from a pSD-PWell tie, %.3f um2 in (%.3f, %.3f; %.3f, %.3f)"
               % (name, limit, part.area() * layout.dbu ** 2, box.left * layout.dbu, box.bottom * layout.dbu,
                  box.right * layout.dbu, box.top * layout.dbu))
-    print("tie_reach: %s: %d N+Activ shapes, %d parts too far" % (name, n_activ.merged().count(), len(parts)))
+    print("tie_reach: %s: %d N+Activ shapes, %d parts too far" % (name, n_activ.count(), len(parts)))
     return 1 if parts else 0
 
 
